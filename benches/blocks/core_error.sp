@@ -1,0 +1,98 @@
+* core_error: core error after trim, TEST high, Iw 10 uA, Ix 1 to 15 uA
+* ---------------------------------------------------------------------------
+* core_error.sp   Core error sweep after compensation null
+* ---------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../spice/core.spice
+.option num_threads=1
+
+* supplies and logic
+vdd    VDD  0    1.8
+ven    EN   0    1.8
+vtest  TEST 0    1.8
+
+* bias cell stand-ins
+ibn    ibcn 0    5u
+ibp    0    ibcp 5u
+ibl    0    bleed 30n
+
+* tester currents and the rectifier output
+iwt    0    IWT  10u
+ixt    0    ixm  15u
+vixt   ixm  IXT  0
+irect  0    ix   5u
+
+* output held at 0.6 V, vf shorted to vl for DC
+vio    IOUT 0    0.6
+vfl    vf   vl   0
+
+* trim gate referred to vs, as the trimdac drives it
+ec     vcs  0    vs   0    1
+vstep  vcs  vc   0.8
+
+xcore  VDD 0 EN TEST ix IXT IWT bleed ibcn ibcp vs vc vl vf IOUT core
+
+.control
+set num_threads=1
+
+* corner of this run
+* The null is searched at 27 C and 1.8 V at the same process, then held.
+set tcorner = 27
+set vcorner = 1.8
+
+* null of IOUT - 22.5 uA at Ix = 15 uA
+option temp = 27
+alter vdd dc = 1.8
+alter ven dc = 1.8
+alter vtest dc = 1.8
+dc vstep 0.1 1.3 0.005
+let resid = i(vio) - 22.5e-6
+let vnull = -1
+meas dc vnull when resid=0
+if vnull < 0
+  echo "core_error: no null found"
+  quit 1
+end
+set vstep_null = "$&vnull"
+
+* trim slope, monotonicity and span
+let dres = deriv(resid)
+let slope_max = vecmax(dres)
+let slope_min = vecmin(dres)
+let vlo = vnull - 0.008
+let vhi = vnull + 0.008
+meas dc rlo find resid at=vlo
+meas dc rhi find resid at=vhi
+let step_8mv_ua = abs(rhi - rlo)/2*1e6
+set step_8mv = "$&step_8mv_ua"
+if slope_max > 1e-9
+  echo "core_error: residual not monotonic in the step"
+end
+meas dc r035 find resid at=0.35
+meas dc r085 find resid at=0.85
+let r035_ua = r035*1e6
+let r085_ua = r085*1e6
+set trim_span = "$&r035_ua $&r085_ua"
+set slope_span = "$&slope_min $&slope_max"
+
+* sweep at the corner
+alter vstep dc = $&vnull
+option temp = $tcorner
+alter vdd dc = $vcorner
+alter ven dc = $vcorner
+alter vtest dc = $vcorner
+dc ixt 1u 15u 0.5u
+let ix = i(vixt)
+let ix_ua = ix*1e6
+let err = i(vio) - ix*ix/10e-6
+let err_ua = err*1e6
+print ix_ua err_ua
+let err_max_ua = vecmax(abs(err))*1e6
+echo "vstep_null = $vstep_null"
+echo "iout_per_8mv_ua = $step_8mv"
+echo "slope_range_a_per_v = $slope_span"
+echo "resid_ua_at_step_0.35_0.85 = $trim_span"
+echo "err_max_ua = $&err_max_ua"
+.endc
+.end

@@ -1,0 +1,52 @@
+* core_pd: power-down current and states with EN low
+* ---------------------------------------------------------------------------
+* core_pd.sp   Core supply current and node states with EN low
+* ---------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../spice/core.spice
+.option num_threads=1
+
+* supplies and logic
+vdd    VDD  0    1.8
+ven    EN   0    0
+vtest  TEST 0    0
+
+* bias cell outputs are off in power-down
+ribn   ibcn 0    1g
+ribp   ibcp 0    1g
+ribl   bleed 0   1g
+
+* rectifier and tester pins idle
+rix    ix   0    1g
+rixt   IXT  0    1g
+riwt   IWT  0    1g
+vio    IOUT 0    0.6
+
+* lpf stand-in and a trim setting
+rf     vl   vf   4meg
+cf     vf   VDD  40p
+ec     vcs  0    vs   0    1
+vstep  vcs  vc   0.6
+
+xcore  VDD 0 EN TEST ix IXT IWT bleed ibcn ibcp vs vc vl vf IOUT core
+
+.control
+set num_threads=1
+set tcorner = 27
+set vcorner = 1.8
+option temp = $tcorner
+alter vdd dc = $vcorner
+tran 100n 200u
+meas tran idd avg i(vdd) from=150u to=200u
+meas tran iout avg i(vio) from=150u to=200u
+let ipd_ua = abs(idd)*1e6
+let iout_na = iout*1e9
+let vl_below_vdd_mv = ($vcorner - v(vl)[length(v(vl))-1])*1e3
+let g_below_vdd_mv = ($vcorner - v(xcore.xamp.g)[length(v(vl))-1])*1e3
+echo "ipd_ua = $&ipd_ua"
+echo "iout_na = $&iout_na"
+echo "vl_below_vdd_mv = $&vl_below_vdd_mv"
+echo "g_below_vdd_mv = $&g_below_vdd_mv"
+.endc
+.end

@@ -1,0 +1,60 @@
+* ---------------------------------------------------------------------------
+* rect_tran.sp   Rectifier at 500 kHz, 10 uA peak
+* ---------------------------------------------------------------------------
+
+* corner
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vdd=1.8
+.param vix=1.35
+
+.include ../../spice/rect.spice
+
+VDD    vdd   0     {vdd}
+
+* bias currents
+IBRN   ibrn  0     5u
+IBRP   vdd   ibrp  5u
+
+* gm tails of 30 uA and a 500 kHz signal, isp - isn = 10 uA peak
+ISP    vdd   isp   30u
+ISN    vdd   isn   30u
+ISIG   isn   isp   sin(0 5u 500k 0 0 0)
+
+VIX    ix    0     {vix}
+
+X1     vdd 0 isp isn ibrn ibrp ix rect
+
+.control
+set num_threads=1
+option noinit
+save i(vix) isn isp
+tran 0.2n 12u 2u 0.2n
+
+* two periods after settling, the reference is the ideal rectified sine
+let s = 2 * 5u * sin(2 * pi * 500k * time)
+let ideal = abs(s)
+meas tran ix_mean avg i(vix) from=8u to=12u
+meas tran ix_rms rms i(vix) from=8u to=12u
+meas tran id_mean avg ideal from=8u to=12u
+meas tran id_rms rms ideal from=8u to=12u
+let mean_err_pct = (ix_mean / (2 / pi * 10u) - 1) * 100
+let rms_err_pct = (ix_rms / (10u / sqrt(2)) - 1) * 100
+print mean_err_pct rms_err_pct
+
+* crossings, ix against the ideal at 1 uA on each rising edge
+meas tran t_id_p when ideal=1u rise=5
+meas tran t_ix_p when i(vix)=1u rise=5
+meas tran t_id_n when ideal=1u rise=6
+meas tran t_ix_n when i(vix)=1u rise=6
+let delay_p_ns = (t_ix_p - t_id_p) * 1e9
+let delay_n_ns = (t_ix_n - t_id_n) * 1e9
+print delay_p_ns delay_n_ns
+
+* node excursion
+let dv = v(isn) - v(isp)
+meas tran dv_max max dv from=8u to=12u
+meas tran dv_min min dv from=8u to=12u
+.endc
+
+.end

@@ -1,0 +1,234 @@
+* ---------------------------------------------------------------------------
+* core.spice   Translinear squarer/divider with output copies
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* bias voltages
+* ---------------------------------------------------------------------------
+
+.subckt core_bias VDD VSS ibcn ibcp pc nc vs
+
+* reference diodes
+xpb    ibcn  ibcn  VDD   VDD   sky130_fd_pr__pfet_01v8     w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 5 uA diode for the pfet sources
+xnb    ibcp  ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 5 uA diode for the nfet sources
+
+* pfet cascode bias
+xpcn   pc    ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 5 uA copy
+xpcd   pc    pc    VDD   VDD   sky130_fd_pr__pfet_01v8     w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ narrow, about 0.2 V on the pfet mains
+
+* nfet cascode bias
+xncp   nc    ibcn  VDD   VDD   sky130_fd_pr__pfet_01v8     w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 5 uA copy
+xncd   nc    nc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ narrow, about 0.25 V on the nfet mains
+
+* loop cascode and trim reference
+xvsp   vs    ibcn  VDD   VDD   sky130_fd_pr__pfet_01v8     w=2.5   l=2    ad=0.725  as=0.725  pd=5.58   ps=5.58   $ 2.5 uA copy
+xvst   vs    vs    vsb   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ narrow, VGS rising with temperature
+xvsb   vsb   vsb   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ wide, VGS falling with temperature
+
+* wire estimates
+cwpc   pc    VSS   5f  $ wire estimate
+cwnc   nc    VSS   5f  $ wire estimate
+cwvs   vs    VSS   10f $ wire estimate
+
+.ends core_bias
+
+* ---------------------------------------------------------------------------
+* output amplifier and copies
+* ---------------------------------------------------------------------------
+
+.subckt core_amp VDD VSS EN vf fb vso IOUT ret pb nb pc
+
+* tail and input pair
+xtail  t     nb    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=3.2   l=2    ad=0.928  as=0.928  pd=6.98   ps=6.98   $ 8 uA, most of each top current
+xinp   x1    vf    t     VSS   sky130_fd_pr__nfet_01v8_lvt w=40    l=2    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ large area for flicker noise
+xinn   x2    fb    t     VSS   sky130_fd_pr__nfet_01v8_lvt w=40    l=2    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ large area for flicker noise
+
+* folded cascode
+xtop1  x1    pb    VDD   VDD   sky130_fd_pr__pfet_01v8     w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 5 uA copy
+xtop2  x2    pb    VDD   VDD   sky130_fd_pr__pfet_01v8     w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 5 uA copy
+xcas1  y1    pc    x1    VDD   sky130_fd_pr__pfet_01v8     w=20    l=0.5  ad=5.8    as=5.8    pd=40.58  ps=40.58  $ low VSG keeps the tops saturated
+xcas2  g     pc    x2    VDD   sky130_fd_pr__pfet_01v8     w=20    l=0.5  ad=5.8    as=5.8    pd=40.58  ps=40.58  $ low VSG keeps the tops saturated
+xmir1  y1    y1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1 uA fold, small for a fast mirror pole
+xmir2  g     y1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1 uA fold, small for a fast mirror pole
+
+* IOUT copy
+xrs1   VDD   rs1   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
+xrs2   rs1   rs2   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
+xrs3   rs2   vso   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
+xcom   ko    g     vso   vso   sky130_fd_pr__pfet_01v8     w=400   l=0.25 ad=116    as=116    pd=800.6  ps=800.6  $ wide, holds g above 0.1 V at 22.5 uA when cold
+xcoc   IOUT  VSS   ko    VDD   sky130_fd_pr__pfet_01v8     w=400   l=0.5  ad=116    as=116    pd=800.6  ps=800.6  $ gate at VSS, wide for compliance
+
+* Iw return copy
+xrr1   VDD   rr1   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
+xrr2   rr1   rr2   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
+xrr3   rr2   vsr   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
+xcrm   kr    g     vsr   vsr   sky130_fd_pr__pfet_01v8     w=400   l=0.25 ad=116    as=116    pd=800.6  ps=800.6  $ matches the IOUT copy
+xcrc   ret   VSS   kr    VDD   sky130_fd_pr__pfet_01v8     w=400   l=0.5  ad=116    as=116    pd=800.6  ps=800.6  $ matches the IOUT copy
+
+* compensation
+xcc    g     VDD   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, sets the crossover near 5 MHz
+
+* power-down
+xoff   g     EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ long against leakage into the 1 uA fold
+
+* wire estimates
+cwx1   x1    VSS   5f  $ wire estimate
+cwx2   x2    VSS   5f  $ wire estimate
+cwg    g     VSS   20f $ wire estimate
+cwso   vso   VSS   10f $ wire estimate
+cwsr   vsr   VSS   10f $ wire estimate
+
+.ends core_amp
+
+* ---------------------------------------------------------------------------
+* core
+* ---------------------------------------------------------------------------
+
+.subckt core VDD VSS EN TEST ix IXT IWT bleed ibcn ibcp vs vc vl vf IOUT
+
+* control inverters
+xenp   enb   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ minimum logic
+xenn   enb   EN    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long against leakage
+xtsp   tb    TEST  VDD   VDD   sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ minimum logic
+xtsn   tb    TEST  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long against leakage
+
+* biases
+xbias  VDD VSS ibcn ibcp pc nc vs core_bias
+
+* ---------------------------------------------------------------------------
+* translinear loop
+* ---------------------------------------------------------------------------
+
+* M4, lower right
+xm4a   c     c     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm4b   c     c     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm4c   c     c     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm4d   c     c     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+
+* M3, upper right, deep n-well
+xm3a   b3    b3    c     c     sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm3b   b3    b3    c     c     sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm3c   b3    b3    c     c     sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm3d   b3    b3    c     c     sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+
+* M2, upper left, deep n-well
+* M2 is a diode on b3 so that its VDS equals that of M3 and M4. With
+* its drain on VDD the supply moved Iout by 0.4 uA at Ix of 15 uA.
+xm2a   b3    b3    a     a     sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm2b   b3    b3    a     a     sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+
+* M1 and its half replica
+xm1a   s1    a     s1d   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm1b   s1    a     s1d   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm1r   sr    a     srd   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+
+* replica cascodes, deep n-well
+xq1a   vl    vs    s1    s1    sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ same density as M1, equal drains
+xq1b   vl    vs    s1    s1    sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ same density as M1, equal drains
+xqr    pr    vs    sr    sr    sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ same density as M1, equal drains
+
+* compensation
+* The trimmed devices degenerate M1 and its replica alike. Their drop
+* takes from VGS1 what the loop gains at high Ix, and vc follows vs
+* so that the overdrive tracks the lvt threshold.
+xk1a   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=120   l=0.5  ad=34.8   as=34.8   pd=240.6  ps=240.6  $ about 75 ohm at 0.2 V overdrive
+xk1b   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=120   l=0.5  ad=34.8   as=34.8   pd=240.6  ps=240.6  $ about 75 ohm at 0.2 V overdrive
+xkr    srd   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=120   l=0.5  ad=34.8   as=34.8   pd=240.6  ps=240.6  $ about 75 ohm at 0.2 V overdrive
+
+* ---------------------------------------------------------------------------
+* loop currents
+* ---------------------------------------------------------------------------
+
+* Iout/2 into b3
+* The copy is 1.8 percent short. That fixed share of the high-Ix
+* correction does not drift with temperature, unlike the trimmed drop.
+xfol   VDD   pr    pg    pg    sky130_fd_pr__nfet_01v8_lvt w=10    l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ level shift, lifts pr above the replica cascode
+xfos   pg    ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 2.5 uA follower bias
+xpra   mr    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80    l=1    ad=23.2   as=23.2   pd=160.6  ps=160.6  $ mirror unit, W/L 80 for a low VSG
+xprc   pr    pc    mr    VDD   sky130_fd_pr__pfet_01v8     w=40    l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58  $ wide cascode for headroom at b3
+xpoa   mo    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=78.6  l=1    ad=22.79  as=22.79  pd=157.8  ps=157.8  $ mirror unit less 1.8 percent
+xpoc   b3    pc    mo    VDD   sky130_fd_pr__pfet_01v8     w=40    l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58  $ wide cascode for headroom at b3
+
+* Iw diode and sinks
+xnwc   iw    nc    nw    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ cascode, equal VDS on the mains
+xnwa   nw    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror unit, long for matching
+xnwb   nw    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror unit, long for matching
+xnaa   na    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror unit, long for matching
+xnab   na    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror unit, long for matching
+xnac   a     nc    na    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ cascode, equal VDS on the mains
+xnpa   np    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror unit, long for matching
+xnpb   np    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror unit, long for matching
+xnpc   pw    nc    np    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ cascode, equal VDS on the mains
+
+* Iw for M2 and Iw/2 into b3
+* The extra device adds 8.8 percent of Iw/2, which raises Iout by
+* about 0.044 Ix and levels the residual across the range.
+xpwa   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80    l=1    ad=23.2   as=23.2   pd=160.6  ps=160.6  $ mirror unit, W/L 80 for a low VSG
+xpwb   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80    l=1    ad=23.2   as=23.2   pd=160.6  ps=160.6  $ mirror unit, W/L 80 for a low VSG
+xpwc   pw    pc    mw    VDD   sky130_fd_pr__pfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58  $ cascode
+xpia   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80    l=1    ad=23.2   as=23.2   pd=160.6  ps=160.6  $ mirror unit, W/L 80 for a low VSG
+xpib   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80    l=1    ad=23.2   as=23.2   pd=160.6  ps=160.6  $ mirror unit, W/L 80 for a low VSG
+xpic   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80    l=1    ad=23.2   as=23.2   pd=160.6  ps=160.6  $ mirror unit, W/L 80 for a low VSG
+xpie   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=7     l=1    ad=2.03   as=2.03   pd=14.58  ps=14.58  $ 8.8 percent of Iw/2
+xpid   b3    pc    mi    VDD   sky130_fd_pr__pfet_01v8     w=30    l=1    ad=8.7    as=8.7    pd=60.58  ps=60.58  $ wide cascode for headroom at b3
+
+* low-Ix correction
+* Moderate inversion leaves Iout about 0.9 uA high at low Ix. A fixed
+* 8.8 percent of Iw is sourced into s1, so RL carries that much less.
+xpa    s1    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=14    l=1    ad=4.06   as=4.06   pd=28.58  ps=28.58  $ 0.88 uA at Iw of 10 uA
+
+* ---------------------------------------------------------------------------
+* load and output
+* ---------------------------------------------------------------------------
+
+* RL
+xrl1   VDD   rl1   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ RL unit, w=1 for matching
+xrl2   rl1   rl2   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ RL unit, w=1 for matching
+xrl3   rl2   vl    VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ RL unit, w=1 for matching
+
+* amplifier and copies
+xamp   VDD VSS EN vf vso vso IOUT bleed ibcn ibcp pc core_amp
+
+* ---------------------------------------------------------------------------
+* TEST steering
+* ---------------------------------------------------------------------------
+
+* Ix from ix or IXT
+xsxn   ix    tb    b3    VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long against leakage, the pfet conducts
+xsxp   ix    TEST  b3    VDD   sky130_fd_pr__pfet_01v8     w=10    l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58  $ low drop at 15 uA near VDD
+xstn   IXT   TEST  b3    VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long against leakage, the pfet conducts
+xstp   IXT   tb    b3    VDD   sky130_fd_pr__pfet_01v8     w=10    l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58  $ low drop at 15 uA near VDD
+xdx    ix    TEST  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ dump, long against leakage
+
+* Iw from the return or IWT
+xswn   bleed tb    iw    VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ long against leakage, wide for 12 uA
+xswp   bleed TEST  iw    VDD   sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ completes the gate
+xsin   IWT   TEST  iw    VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ long against leakage, wide for 12 uA
+xsip   IWT   tb    iw    VDD   sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ completes the gate
+xdr    bleed TEST  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ dump, long against leakage
+
+* ---------------------------------------------------------------------------
+* power-down
+* ---------------------------------------------------------------------------
+
+xoa    a     enb   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds M1 off, long against leakage
+xow    iw    enb   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds the Iw mirror off
+xopr   pg    EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds the Iout/2 copy off
+xopw   pw    EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds the Iw copies off
+
+* ---------------------------------------------------------------------------
+* wire estimates
+* ---------------------------------------------------------------------------
+
+cwb3   b3    VSS   20f $ wire estimate
+cwa    a     VSS   15f $ wire estimate
+cwc    c     VSS   10f $ wire estimate
+cwvl   vl    VSS   10f $ wire estimate
+cwiw   iw    VSS   10f $ wire estimate
+cwpr   pr    VSS   10f $ wire estimate
+cwpg   pg    VSS   10f $ wire estimate
+cwpw   pw    VSS   10f $ wire estimate
+cwbl   bleed VSS   10f $ wire estimate
+cwvc   vc    VSS   10f $ wire estimate
+
+.ends core

@@ -1,0 +1,19 @@
+* ---------------------------------------------------------------------------
+* issrim.spice   Issrim RMS detector macro, block instances
+* ---------------------------------------------------------------------------
+
+.subckt issrim VDD VSS INP INN IOUT IBIAS EN TEST IXT IWT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+
+* bias and references
+xbias    VDD VSS IBIAS EN ibgm ibrn ibrp ibcn ibcp ibdac bleed     bias
+
+* signal path
+xgm      VDD VSS INP INN ibgm isp isn                             gm
+xrect    VDD VSS isp isn ibrn ibrp ix                             rect
+xcore    VDD VSS EN TEST ix IXT IWT bleed ibcn ibcp vs vc vl vf IOUT core
+xlpf     VDD vl vf                                                lpf
+
+* compensation trim
+xtrimdac VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vs ibdac vc    trimdac
+
+.ends issrim

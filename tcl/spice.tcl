@@ -1,0 +1,94 @@
+# ---------------------------------------------------------------------------
+# spice.tcl   ngspice session driven through a pipe
+# ---------------------------------------------------------------------------
+
+namespace eval spice {
+    variable failure {(?i)(^|\W)error\W|failed|not available|timestep too small|singular matrix|aborted|no convergence|gmin stepping failed|source stepping failed}
+}
+
+# session start
+proc spice::open_session {deck} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    if {![file readable $deck]} {
+        error "no deck at $deck"
+    }
+    set chan [open "|ngspice -n -p 2>@1" r+]
+    fconfigure $chan -buffering line -translation lf
+    set session [dict create chan $chan deck $deck log {}]
+
+    # The kit's models need the HSPICE compatibility mode, which must be set
+    # before the deck is read.
+    spice::command session [join [list \
+        "set num_threads=1" \
+        "set ng_nomodcheck" \
+        "set numdgt=10" \
+        "set ngbehavior=hsa" \
+        "source [file normalize $deck]"] "\n"]
+    return $session
+}
+
+proc spice::close_session {sessionName} {
+    upvar 1 $sessionName session
+    set chan [dict get $session chan]
+    catch {puts $chan "quit 0"; flush $chan}
+    catch {close $chan}
+}
+
+# one command batch, output read up to a sentinel
+proc spice::command {sessionName commands} {
+    upvar 1 $sessionName session
+    variable failure
+    set chan [dict get $session chan]
+    foreach line [split $commands "\n"] {
+        set line [string trim $line]
+        if {$line ne ""} {
+            puts $chan $line
+        }
+    }
+    puts $chan "echo @@end"
+    flush $chan
+    set lines {}
+    while {1} {
+        if {[gets $chan line] < 0} {
+            catch {close $chan}
+            error "ngspice ended during: [string range $commands 0 120]\n[join [lrange $lines end-20 end] \n]"
+        }
+        if {$line eq "@@end"} {
+            break
+        }
+        if {[regexp {^ngspice \d+ ->} $line]} {
+            continue
+        }
+        lappend lines $line
+    }
+    set text [join $lines "\n"]
+    dict append session log "$text\n"
+    foreach line $lines {
+        if {[regexp $failure $line]} {
+            error "ngspice reported a failure: $line\n  in: [string range $commands 0 200]"
+        }
+    }
+    return $text
+}
+
+# value of "name = number" in ngspice output
+proc spice::value {text name} {
+    set pattern "(?n)^\\s*[regsub -all {[][().\\*+?^$|]} $name {\\\0}]\\s*=\\s*(\\S+)"
+    set found [regexp -all -inline $pattern $text]
+    if {[llength $found] == 0} {
+        error "no value for $name in the ngspice output"
+    }
+    set number [lindex $found end]
+    if {![string is double -strict $number] || [string match -nocase *nan* $number] || [string match -nocase *inf* $number]} {
+        error "garbled value for $name: '$number'"
+    }
+    return [expr {double($number)}]
+}
+
+# command, then one value
+proc spice::measure {sessionName commands name} {
+    upvar 1 $sessionName session
+    return [spice::value [spice::command session $commands] $name]
+}

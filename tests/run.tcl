@@ -1,0 +1,241 @@
+#!/usr/bin/env tclsh
+# ---------------------------------------------------------------------------
+# run.tcl   tests of the trim search and the measurements
+# ---------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root tcl converter.tcl]
+
+set passed 0
+set failed 0
+set cases [file join $here cases]
+
+proc check {name script} {
+    if {[catch {uplevel 1 $script} message]} {
+        incr ::failed
+        puts "FAIL  $name: $message"
+    } else {
+        incr ::passed
+        puts "pass  $name"
+    }
+}
+
+proc expect_equal {got want {tolerance 0}} {
+    if {abs($got - $want) > $tolerance} {
+        error "got $got, want $want"
+    }
+}
+
+proc expect_error {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error raised"
+    }
+    if {![regexp -- $pattern $message]} {
+        error "error '$message' does not match '$pattern'"
+    }
+}
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# plants: residual in uA against code
+proc falling {offset slope code} {
+    return [expr {$slope * ($offset - $code)}]
+}
+proc rising {offset slope code} {
+    return [expr {$slope * ($code - $offset)}]
+}
+proc constant {value code} {
+    return $value
+}
+proc garbage {code} {
+    return "no value"
+}
+
+# ---------------------------------------------------------------------------
+# trim search
+# ---------------------------------------------------------------------------
+
+check "falling plant, lower bracket better" {
+    lassign [trim::search {falling 17.3 0.1}] code residual
+    expect_equal $code 17
+    expect_equal $residual 0.03 1e-9
+}
+check "falling plant, upper bracket better" {
+    lassign [trim::search {falling 17.8 0.1}] code residual
+    expect_equal $code 18
+    expect_equal $residual -0.02 1e-9
+}
+check "rising plant, lower bracket better" {
+    lassign [trim::search {rising 9.4 0.2} 1] code residual
+    expect_equal $code 9
+}
+check "rising plant, upper bracket better" {
+    lassign [trim::search {rising 9.6 0.2} 1] code residual
+    expect_equal $code 10
+}
+check "null inside the first step" {
+    lassign [trim::search {falling 0.3 0.1}] code residual
+    expect_equal $code 0
+}
+check "null inside the last step" {
+    lassign [trim::search {falling 30.8 0.1}] code residual
+    expect_equal $code 31
+}
+check "every code, known answer" {
+    for {set target 0} {$target < 31} {incr target} {
+        lassign [trim::search [list falling [expr {$target + 0.2}] 0.05]] code residual
+        expect_equal $code $target
+    }
+}
+check "all-positive plant fails at the top code" {
+    expect_error {trim::search {constant 0.4}} {code 31 leaves \+0\.4}
+}
+check "all-negative plant fails at code 0" {
+    expect_error {trim::search {constant -0.4}} {code 0 leaves -0\.4}
+}
+check "plant without a number fails" {
+    expect_error {trim::search garbage} {no number}
+}
+check "wrong direction argument fails" {
+    expect_error {trim::search {falling 3 1} 0} {direction}
+}
+check "code to pin levels, MSB first" {
+    if {[trim::levels 16 1.8] ne {1.8 0.0 0.0 0.0 0.0} || [trim::levels 5 1.0] ne {0.0 0.0 1.0 0.0 1.0}} {
+        error "levels [trim::levels 16 1.8] and [trim::levels 5 1.0]"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# ngspice output
+# ---------------------------------------------------------------------------
+
+check "log with the output current" {
+    expect_equal [spice::value [read_file [file join $cases op_good.log]] i(vout)] 2.2531e-05 1e-12
+}
+check "log without the output current fails" {
+    expect_error {spice::value [read_file [file join $cases op_missing.log]] i(vout)} {no value}
+}
+check "garbled log fails" {
+    expect_error {spice::value [read_file [file join $cases op_garbled.log]] i(vout)} {garbled}
+}
+check "nan in the log fails" {
+    expect_error {spice::value [read_file [file join $cases op_nan.log]] i(vout)} {garbled}
+}
+check "missing log fails" {
+    expect_error {read_file [file join $cases no_such.log]} {no such file|couldn't open}
+}
+
+# real ngspice plant: a five-bit current DAC into 1 kOhm, 10 mV a code
+proc dac_residual {code} {
+    global dac_session
+    set commands {}
+    foreach level [trim::levels $code 1.0] bit {4 3 2 1 0} {
+        lappend commands "alter vb$bit dc=$level"
+    }
+    lappend commands op "print v(out)"
+    set volts [spice::value [spice::command dac_session [join $commands "\n"]] v(out)]
+    return [expr {(0.213 - $volts) * 1000.0}]
+}
+check "ngspice plant returns its known code" {
+    set ::dac_session [spice::open_session [file join $::cases string_dac.sp]]
+    try {
+        lassign [trim::search dac_residual] code residual
+        expect_equal $code 21
+        expect_equal $residual 3.0 1e-6
+    } finally {
+        spice::close_session ::dac_session
+    }
+}
+check "failed ngspice run stops the search" {
+    set ::dac_session [spice::open_session [file join $::cases broken.sp]]
+    try {
+        expect_error {trim::search dac_residual} {failure|ended}
+    } finally {
+        spice::close_session ::dac_session
+    }
+}
+check "ngspice command error is reported" {
+    set ::dac_session [spice::open_session [file join $::cases string_dac.sp]]
+    try {
+        expect_error {spice::command ::dac_session "alter vnone dc=1"} {failure}
+    } finally {
+        spice::close_session ::dac_session
+    }
+}
+
+# ---------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------
+
+check "core error, known worst point" {
+    expect_equal [measure::core_error {1 2 15} {0.12 0.45 22.5} 10.0] 0.05 1e-12
+}
+check "core error sees a low output as well as a high one" {
+    expect_equal [measure::core_error {1 2 15} {0.1 0.35 22.5} 10.0] 0.05 1e-12
+}
+check "core error catches a factor of 2 in Iw" {
+    set worst [measure::core_error {1 2 15} {0.05 0.2 11.25} 10.0]
+    expect_equal $worst 11.25 1e-9
+}
+check "core error rejects unequal lists" {
+    expect_error {measure::core_error {1 2} {0.1} 10.0} {equal}
+}
+check "RMS error takes the worse polarity, positive worse" {
+    expect_equal [measure::rms_error 7.0 7.2 7.07] [expr {0.2 / 7.2 * 100}] 1e-9
+}
+check "RMS error takes the worse polarity, negative worse" {
+    expect_equal [measure::rms_error 7.0 7.07 7.2] [expr {0.2 / 7.2 * 100}] 1e-9
+}
+check "RMS error is in percent" {
+    expect_equal [measure::rms_error 7.07 3.535 7.07] 100.0 1e-9
+}
+check "RMS error rejects a non-positive DC output" {
+    expect_error {measure::rms_error 7.0 -7.0 7.0} {positive}
+}
+
+proc exponential {tau sign} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set t [expr {$index * 0.1}]
+        lappend times $t
+        lappend values [expr {$sign * (1.0 - exp(-($t > 10 ? $t - 10 : 0) / $tau))}]
+    }
+    return [list $times $values]
+}
+check "settle time of a known exponential" {
+    lassign [exponential 10.0 1] times values
+    lassign [measure::settle_time $times $values 10.0 0.05 20.0] settle final
+    expect_equal $settle [expr {10.0 * log(20.0)}] 0.15
+    expect_equal $final 1.0 1e-6
+}
+check "settle time catches a factor of 2 in the time constant" {
+    lassign [exponential 20.0 1] times values
+    lassign [measure::settle_time $times $values 10.0 0.05 20.0] settle final
+    expect_equal $settle [expr {20.0 * log(20.0)}] 0.15
+}
+check "settle time of a falling output" {
+    lassign [exponential 10.0 -1] times values
+    lassign [measure::settle_time $times $values 10.0 0.05 20.0] settle final
+    expect_equal $settle [expr {10.0 * log(20.0)}] 0.15
+    expect_equal $final -1.0 1e-6
+}
+check "unsettled output fails" {
+    lassign [exponential 100.0 1] times values
+    expect_error {measure::settle_time $times $values 10.0 0.05 20.0} {not settled}
+}
+check "garbled waveform fails" {
+    expect_error {measure::read_table [file join $cases settle_garbled.dat]} {unparsed}
+}
+check "missing waveform fails" {
+    expect_error {measure::read_table [file join $cases no_such.dat]} {missing}
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

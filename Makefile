@@ -11,7 +11,7 @@ TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim trim unit signoff test layout model clean
+.PHONY: sim trim unit signoff test layout model offset clean
 
 # whole converter at one condition
 sim:
@@ -44,3 +44,7 @@ model:
 
 clean:
 	rm -rf $(BUILD)
+
+# ix offset spread of gm and rect over 20 mismatch samples, typical corner
+offset:
+	$(TCLSH) tcl/offset.tcl 20 $(BUILD)/offset

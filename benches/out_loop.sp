@@ -13,7 +13,7 @@ ibp     0       ibcp 5u
 xbias   VDD 0 ibcn ibcp pc nc vs core_bias
 
 * filtered node set for the copy current, (VDD - vf) / RL
-vf      vf      0    {vdd - 1u * 20.05k}
+vf      vf      0    {vdd - 1u * 13.37k}
 
 * next stage on IOUT, the Iw diode level on the return
 rload   IOUT    iout_s 5k
@@ -32,7 +32,7 @@ let supply = v(VDD)
 set supply_v = $&supply
 set pm_min = 360
 foreach copy 1e-6 22.5e-6
-  let vf_set = $supply_v - $copy * 20.05e3
+  let vf_set = $supply_v - $copy * 13.37e3
   alter vf dc = vf_set
   alter vprobe ac = 1
   alter iprobe ac = 0

@@ -46,3 +46,80 @@ come from the schematic and from the block bench named in the note.
     ss_cold with vs at 1.1 V, under the 0.1 V floor. A follower of W = 32 um and
     5.4 kOhm units bring it to 0.145 V, at the cost of a range of 0.54 to 0.95 V
     below vs at tt instead of 0.55 to 1.05 V (trimdac_dc.sp).
+
+2.2 The follower's body effect ate the lower end of the range
+    The core's null falls where vs - vc is 0.55 to 0.66 V over process, and
+    mismatch samples need less. With its bulk on VSS the follower alone dropped
+    0.54 V at tt, so code 31 could not go below that. The follower now sits in
+    its own p-well with its body on its source (VGS of 0.42 V at tt), and the
+    unit grew to 6.5 kOhm, for a range of about 0.43 to 0.94 V at tt.
+
+3 Core
+======
+
+3.1 A pfet between the upper loop gates latched
+    With the Iout/2 copy injected at the pfet's source and drawn through it, the
+    injection was positive feedback and the pfet saturated, so the operating
+    point settled at Iout near 84 uA. The kit's loop error at high Ix also has
+    the opposite sign to the one assumed: moderate inversion leaves Iout about
+    0.35 uA high at Ix = 15 uA, so the correction must lower Iout. Trimmed
+    nfet_01v8_lvt degeneration under M1 and its replicas now does this with
+    negative feedback, and a pfet near its threshold (VSG of 1.1 to 1.2 V) would
+    have put vc below 0.1 V at ss_cold anyway.
+
+3.2 M2 on VDD moved Iout with the supply
+    With its drain on VDD, drain-induced barrier lowering in M2 moved Iout by
+    0.4 uA at Ix = 15 uA between 1.62 and 1.98 V. M2 is now a diode on the upper
+    right gate, so its VDS equals that of M3 and M4.
+
+3.3 Replica drains did not match
+    M1 and its replicas had different drain voltages, and cascodes gated from
+    the upper loop gate left no headroom at ss_cold, because pfet_01v8 needs
+    1.05 to 1.2 V of VSG. The cascodes are now gated from the vs bias stack and
+    the pfet mirror gate is level-shifted by an nfet follower.
+
+3.4 Narrow pfet mirrors railed the copy gate
+    Mirror units of W/L = 20 drove the copy gate to the rail and starved the
+    replica cascode at ss_cold. Units of W/L = 80, copies of W = 400 um and
+    cascode gates on VSS fixed it.
+
+3.5 Output amplifier offset followed its output level
+    A mirror in weak inversion moved the offset by 4 mV per volt of output
+    (drain-induced barrier lowering). A 1 uA fold and a strong-inversion mirror
+    hold the offset under 0.35 mV.
+
+3.6 Output amplifier margin was 21 degrees
+    At 22.5 uA the mirror pole near 3 MHz sat under a 22 MHz crossover. Small
+    mirror devices and 1.8 pF of MIM at the copy gate give 70 degrees
+    (out_loop, tt).
+
+3.7 Short switches leaked into the Iw mirror
+    Minimum-length TEST and power-down switches leaked 56 nA at ff_hot, which
+    cut the Iw copies by 0.5%. Every such switch now has L = 1 um.
+
+3.8 The vs stack starved its source
+    At 1.54 V the vs bias stack left its pfet source too little headroom at
+    1.62 V, which moved vc by 60 mV and Iout by 0.56 uA. The stack now sits near
+    1.33 V at tt.
+
+3.9 The pfet trim drifted with temperature
+    Near threshold the pfet's resistance drifted far more than the loop
+    devices'. The nfet degeneration, whose gate follows the vs stack and so the
+    lvt threshold, tracks the loop, and a fixed 1.8% short Iout/2 copy carries
+    the part of the correction that need not be trimmed.
+
+3.10 The Iw switch dropped 0.3 V
+    An nfet of W/L = 2/1 in the Iw path dropped 0.3 V at 15 to 20 uA at
+    ss_cold. It is now W = 8 um.
+
+3.11 Moderate inversion raised Iout at low Ix
+    Iout came out 0.6 to 0.9 uA high at low Ix. A fixed 8.8% of Iw is sourced
+    into the source of M1's cascode, so RL carries that much less, and 8.8% more
+    of Iw/2 enters the loop to level the slope. The first of these also lowers
+    the gain of the converter slightly (15 uA of DC Ix gives 14.7 uA).
+
+3.12 RL of 20 kOhm clipped at the trim point at ss_cold
+    With the resistors high at ss_cold, 22.5 uA across three RL units pulled vl
+    low enough to take M1's cascode out of saturation. The core error jumped from
+    0.01 uA at Ix = 14 uA to 0.45 uA at 15 uA (core_error, ss_cold). RL and each
+    copy's source resistor are now two units (13.3 kOhm), which gives 0.12 uA.

@@ -53,15 +53,13 @@ xmir2  g     y1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=4    ad=0.2
 
 * IOUT copy
 xrs1   VDD   rs1   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
-xrs2   rs1   rs2   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
-xrs3   rs2   vso   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
+xrs2   rs1   vso   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
 xcom   ko    g     vso   vso   sky130_fd_pr__pfet_01v8     w=400   l=0.25 ad=116    as=116    pd=800.6  ps=800.6  $ wide, holds g above 0.1 V at 22.5 uA when cold
 xcoc   IOUT  VSS   ko    VDD   sky130_fd_pr__pfet_01v8     w=400   l=0.5  ad=116    as=116    pd=800.6  ps=800.6  $ gate at VSS, wide for compliance
 
 * Iw return copy
 xrr1   VDD   rr1   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
-xrr2   rr1   rr2   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
-xrr3   rr2   vsr   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
+xrr2   rr1   vsr   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
 xcrm   kr    g     vsr   vsr   sky130_fd_pr__pfet_01v8     w=400   l=0.25 ad=116    as=116    pd=800.6  ps=800.6  $ matches the IOUT copy
 xcrc   ret   VSS   kr    VDD   sky130_fd_pr__pfet_01v8     w=400   l=0.5  ad=116    as=116    pd=800.6  ps=800.6  $ matches the IOUT copy
 
@@ -181,10 +179,11 @@ xpa    s1    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=14    l=1    ad=4.0
 * load and output
 * ---------------------------------------------------------------------------
 
-* RL
+* RL, two units
+* Three units (20 kOhm) took M1 out of saturation at Ix = 15 uA at ss_cold
+* with the resistors high, which cost 0.45 uA of core error.
 xrl1   VDD   rl1   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ RL unit, w=1 for matching
-xrl2   rl1   rl2   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ RL unit, w=1 for matching
-xrl3   rl2   vl    VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ RL unit, w=1 for matching
+xrl2   rl1   vl    VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ RL unit, w=1 for matching
 
 * amplifier and copies
 xamp   VDD VSS EN vf vso vso IOUT bleed ibcn ibcp pc core_amp

@@ -21,8 +21,8 @@ XMP     isn     gate_p  src_p   src_p sky130_fd_pr__pfet_01v8 w=240   l=0.5  ad=
 XMN     isp     gate_n  src_n   src_n sky130_fd_pr__pfet_01v8 w=240   l=0.5  ad=69.6   as=69.6   pd=480.58 ps=480.58 $ weak inversion, small 1/gm for linearity
 
 * degeneration, split for symmetry
-XRDP   src_p   deg     VSS  sky130_fd_pr__res_high_po w=2    l=37.6  $ half of the 2/Gm less 2/gm
-XRDN   src_n   deg     VSS  sky130_fd_pr__res_high_po w=2    l=37.6  $ half of the 2/Gm less 2/gm
+XRDP   src_p   deg     VSS  sky130_fd_pr__res_high_po w=2    l=37.6  $ 6.2 kOhm, half of 2/Gm less 2/gm
+XRDN   src_n   deg     VSS  sky130_fd_pr__res_high_po w=2    l=37.6  $ 6.2 kOhm, half of 2/Gm less 2/gm
 
 * wire estimates
 CWGP   gate_p  VSS  10f $ wire estimate

@@ -3,7 +3,11 @@
 # ---------------------------------------------------------------------------
 
 namespace eval spice {
-    variable failure {(?i)(^|\W)error\W|failed|not available|timestep too small|singular matrix|aborted|no convergence|gmin stepping failed|source stepping failed}
+    variable failure {(?i)(^|\W)error\W|failed|not available|timestep too small|singular matrix|aborted|no convergence|transient op}
+    # A failed dynamic gmin stepping is followed by true gmin stepping and then
+    # source stepping, either of which may still find the operating point.
+    variable recovered {(?i)gmin stepping failed}
+    variable recovery {(?i)(source|true gmin) stepping completed}
 }
 
 # session start
@@ -39,7 +43,6 @@ proc spice::close_session {sessionName} {
 # one command batch, output read up to a sentinel
 proc spice::command {sessionName commands} {
     upvar 1 $sessionName session
-    variable failure
     set chan [dict get $session chan]
     foreach line [split $commands "\n"] {
         set line [string trim $line]
@@ -65,12 +68,23 @@ proc spice::command {sessionName commands} {
     }
     set text [join $lines "\n"]
     dict append session log "$text\n"
-    foreach line $lines {
+    spice::check $text $commands
+    return $text
+}
+
+# failure lines in ngspice output
+proc spice::check {text {commands {}}} {
+    variable failure
+    variable recovered
+    variable recovery
+    foreach line [split $text "\n"] {
+        if {[regexp $recovered $line] && [regexp $recovery $text]} {
+            continue
+        }
         if {[regexp $failure $line]} {
             error "ngspice reported a failure: $line\n  in: [string range $commands 0 200]"
         }
     }
-    return $text
 }
 
 # value of "name = number" in ngspice output

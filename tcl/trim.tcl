@@ -5,8 +5,9 @@
 namespace eval trim {
     variable bits 5
     variable target_ua 22.5
-    # Raising the code raises vc, which weakens the compensation device and
-    # lowers Iout at the trim point, so the residual falls with the code.
+    # Raising the code raises vc, which lowers the degeneration under the
+    # output device and raises Iout at the trim point, so the residual rises
+    # with the code.
     variable direction 1
 }
 

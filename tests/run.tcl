@@ -62,12 +62,12 @@ proc garbage {code} {
 # ---------------------------------------------------------------------------
 
 check "falling plant, lower bracket better" {
-    lassign [trim::search {falling 17.3 0.1}] code residual
+    lassign [trim::search {falling 17.3 0.1} -1] code residual
     expect_equal $code 17
     expect_equal $residual 0.03 1e-9
 }
 check "falling plant, upper bracket better" {
-    lassign [trim::search {falling 17.8 0.1}] code residual
+    lassign [trim::search {falling 17.8 0.1} -1] code residual
     expect_equal $code 18
     expect_equal $residual -0.02 1e-9
 }
@@ -80,24 +80,34 @@ check "rising plant, upper bracket better" {
     expect_equal $code 10
 }
 check "null inside the first step" {
-    lassign [trim::search {falling 0.3 0.1}] code residual
+    lassign [trim::search {falling 0.3 0.1} -1] code residual
     expect_equal $code 0
 }
 check "null inside the last step" {
-    lassign [trim::search {falling 30.8 0.1}] code residual
+    lassign [trim::search {falling 30.8 0.1} -1] code residual
     expect_equal $code 31
 }
 check "every code, known answer" {
     for {set target 0} {$target < 31} {incr target} {
-        lassign [trim::search [list falling [expr {$target + 0.2}] 0.05]] code residual
+        lassign [trim::search [list falling [expr {$target + 0.2}] 0.05] -1] code residual
         expect_equal $code $target
     }
 }
-check "all-positive plant fails at the top code" {
-    expect_error {trim::search {constant 0.4}} {code 31 leaves \+0\.4}
+check "all-positive plant fails at code 0" {
+    expect_error {trim::search {constant 0.4}} {code 0 leaves \+0\.4}
 }
-check "all-negative plant fails at code 0" {
-    expect_error {trim::search {constant -0.4}} {code 0 leaves -0\.4}
+check "all-negative plant fails at the top code" {
+    expect_error {trim::search {constant -0.4}} {code 31 leaves -0\.4}
+}
+check "all-positive falling plant fails at the top code" {
+    expect_error {trim::search {constant 0.4} -1} {code 31 leaves \+0\.4}
+}
+check "all-negative falling plant fails at code 0" {
+    expect_error {trim::search {constant -0.4} -1} {code 0 leaves -0\.4}
+}
+check "the design's rising residual by default" {
+    lassign [trim::search {rising 20.3 0.04}] code residual
+    expect_equal $code 20
 }
 check "plant without a number fails" {
     expect_error {trim::search garbage} {no number}
@@ -127,6 +137,12 @@ check "garbled log fails" {
 check "nan in the log fails" {
     expect_error {spice::value [read_file [file join $cases op_nan.log]] i(vout)} {garbled}
 }
+check "operating point recovered by source stepping" {
+    spice::check [read_file [file join $cases op_gmin_recovered.log]]
+}
+check "operating point that fell back to a transient fails" {
+    expect_error {spice::check [read_file [file join $cases op_not_converged.log]]} {failure}
+}
 check "missing log fails" {
     expect_error {read_file [file join $cases no_such.log]} {no such file|couldn't open}
 }
@@ -145,7 +161,7 @@ proc dac_residual {code} {
 check "ngspice plant returns its known code" {
     set ::dac_session [spice::open_session [file join $::cases string_dac.sp]]
     try {
-        lassign [trim::search dac_residual] code residual
+        lassign [trim::search dac_residual -1] code residual
         expect_equal $code 21
         expect_equal $residual 3.0 1e-6
     } finally {
@@ -155,7 +171,7 @@ check "ngspice plant returns its known code" {
 check "failed ngspice run stops the search" {
     set ::dac_session [spice::open_session [file join $::cases broken.sp]]
     try {
-        expect_error {trim::search dac_residual} {failure|ended}
+        expect_error {trim::search dac_residual -1} {failure|ended}
     } finally {
         spice::close_session ::dac_session
     }

@@ -35,16 +35,18 @@ op
 let tail_vsd = v(vdd) - v(x1.src_p)
 let isp_ua = i(visp) * 1e6
 let isn_ua = i(visn) * 1e6
-print tail_vsd isp_ua isn_ua v(x1.gate_p)
+let gate_v = v(x1.gate_p)
+print tail_vsd isp_ua isn_ua gate_v
 
-* sweep of the differential input, 5 mV steps (index 50 is zero)
+* sweep of the differential input, 5 mV steps, index 50 at zero
 dc VD -0.25 0.25 0.005
 let di = i(visp) - i(visn)
 let gm_uav = (di[51] - di[49]) / 0.01 * 1e6
 let comp_pos_pct = (1 - di[100] / (gm_uav * 1e-6 * 0.25)) * 100
 let comp_neg_pct = (1 - di[0] / (gm_uav * 1e-6 * -0.25)) * 100
-let ratio_dc_pct = (di[100] - di[0]) / 2 / (gm_uav * 1e-6 * 0.25) * 100
 print gm_uav comp_pos_pct comp_neg_pct
+
+* tail headroom over the sweep
 let tail_vsd_min = vecmin(v(vdd) - v(x1.src_p))
 print tail_vsd_min
 .endc

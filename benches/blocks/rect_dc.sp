@@ -7,6 +7,7 @@
 .temp 27
 .param vdd=1.8
 .param vix=1.35
+* the core input node sits at 1.37 V at ss cold
 
 .include ../../spice/rect.spice
 
@@ -34,7 +35,8 @@ save i(vix) i(vdd) isp isn
 op
 let ix0_na = i(vix) * 1e9
 let idd_ua = -i(vdd) * 1e6 - 60
-print ix0_na idd_ua
+let node_v = v(isp)
+print ix0_na idd_ua node_v
 
 * sweep of the signal current, isp - isn from -15 to +15 uA
 dc ISIG -7.5u 7.5u 0.05u

@@ -7,6 +7,7 @@
 .temp 27
 .param vdd=1.8
 .param vix=1.35
+* the core input node sits at 1.37 V at ss cold
 
 .include ../../spice/rect.spice
 
@@ -49,7 +50,7 @@ foreach sig -7.5u -0.5u -0.05u 0.05u 0.5u 7.5u
   if pm > 180
     let pm = pm - 360
   end
-  echo "signal $sig x 2"
+  echo "isp - isn = 2 x $sig"
   print f0 pm
   if pm < pm_min
     let pm_min = pm

@@ -7,6 +7,7 @@
 .temp 27
 .param vdd=1.8
 .param vix=1.35
+* the core input node sits at 1.37 V at ss cold
 
 .include ../../spice/gm.spice
 .include ../../spice/rect.spice

@@ -7,6 +7,7 @@
 .temp 27
 .param vdd=1.8
 .param vix=1.35
+* the core input node sits at 1.37 V at ss cold
 
 .include ../../spice/rect.spice
 
@@ -36,17 +37,15 @@ let s = 2 * 5u * sin(2 * pi * 500k * time)
 let ideal = abs(s)
 meas tran ix_mean avg i(vix) from=8u to=12u
 meas tran ix_rms rms i(vix) from=8u to=12u
-meas tran id_mean avg ideal from=8u to=12u
-meas tran id_rms rms ideal from=8u to=12u
 let mean_err_pct = (ix_mean / (2 / pi * 10u) - 1) * 100
 let rms_err_pct = (ix_rms / (10u / sqrt(2)) - 1) * 100
 print mean_err_pct rms_err_pct
 
 * crossings, ix against the ideal at 1 uA on each rising edge
-meas tran t_id_p when ideal=1u rise=5
-meas tran t_ix_p when i(vix)=1u rise=5
-meas tran t_id_n when ideal=1u rise=6
-meas tran t_ix_n when i(vix)=1u rise=6
+meas tran t_id_p when ideal=1u rise=1 td=10u
+meas tran t_ix_p when i(vix)=1u rise=1 td=10u
+meas tran t_id_n when ideal=1u rise=1 td=11u
+meas tran t_ix_n when i(vix)=1u rise=1 td=11u
 let delay_p_ns = (t_ix_p - t_id_p) * 1e9
 let delay_n_ns = (t_ix_n - t_id_n) * 1e9
 print delay_p_ns delay_n_ns

@@ -121,7 +121,147 @@ One code moves IOUT at the trim point by about 0.04 uA.
 4 Characteristics
 =================
 
-RESULTS_SECTION
+The figures below are from the schematic, simulated by ``signoff run
+signoff/issrim.toml`` at the three corners tt (27 C, 1.8 V), ss_cold (-20 C,
+1.62 V, resistors and capacitors high) and ff_hot (85 C, 1.98 V, resistors and
+capacitors low). The trim code is found at 27 C and 1.8 V at each corner's
+process and then held. Limits are the specification's, and the last column
+gives the status of the row in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Status
+   * - Core error after trim, Ix 1 to 15 uA, Iw 10 uA (uA)
+     - 0.077
+     - 0.116
+     - 0.164
+     - 0.3
+     - met
+   * - Core error at code 16, untrimmed (uA)
+     - 0.264
+     - 0.400
+     - 0.367
+     - none
+     - printed
+   * - Trim code found
+     - 20
+     - 19
+     - 21
+     - 0 to 31
+     - printed
+   * - RMS error, 500 kHz sine, 250 mV peak (%)
+     - 0.30
+     - 0.09
+     - 0.22
+     - 3 at tt, 5
+     - met
+   * - RMS error, 35 kHz sine, 250 mV peak (%)
+     - 0.53
+     - 0.87
+     - 0.42
+     - 3 at tt, 5
+     - met
+   * - IOUT, 500 kHz sine, 250 mV peak (uA)
+     - 7.02
+     - 6.61
+     - 7.48
+     - none
+     - printed
+   * - Start-up from EN to 5%, 25 mV 50 kHz input (us)
+     - 308.9
+     - 359.9
+     - 169.6
+     - 400
+     - met
+   * - Averaging-loop phase margin at 125 mV DC (deg)
+     - 159.9
+     - 159.3
+     - 160.9
+     - 55
+     - met
+   * - Rectifier amplifier phase margin, least (deg)
+     - 63.2
+     - 70.5
+     - 52.9
+     - 45
+     - met
+   * - Output amplifier phase margin, least (deg)
+     - 71.0
+     - 70.9
+     - 71.7
+     - 45
+     - met
+   * - Output noise, 10 Hz to 100 kHz, 125 mV DC (nA rms)
+     - 1.90
+     - 1.75
+     - 2.12
+     - 20
+     - met
+   * - Supply current, full-scale input (uA)
+     - 201.7
+     - 196.3
+     - 207.3
+     - 270 at tt
+     - met
+   * - Supply current, EN low (uA)
+     - 0.0004
+     - 0.0003
+     - 0.005
+     - 1
+     - met
+   * - RMS error, 500 kHz sine, 25 mV peak (%)
+     - 11.6
+     - 17.2
+     - 6.3
+     - 3 at tt, 5
+     - missed
+   * - RMS error, twelve in-phase tones, 250 mV peak (%)
+     - 16.1
+     - 18.7
+     - 11.0
+     - 5
+     - missed
+
+The averaging loop's gain at DC is slightly above one, because a fixed share
+of Iw is taken from the output device's current, so the loop gain is 0.5 to 0.6 dB at DC and
+crosses unity between 270 and 380 Hz, where its margin is measured.
+
+4.1 Error before and after trim
+-------------------------------
+
+Before trim, at the middle code 16, the core error over Ix of 1 to 15 uA is 0.26
+to 0.40 uA over the three corners. After trim it is 0.08 to 0.16 uA. One code
+moves IOUT at the trim point by about 0.04 uA.
+
+In a fixed-seed mismatch run of 20 samples at tt, 9 samples trim to a core
+error of 0.46 uA at worst. The other 11 cannot be trimmed, because the trimmed
+degeneration can only lower Iout and these samples leave Iout 0.20 to 1.75 uA
+under 22.5 uA at code 31. The mismatch row is therefore not met.
+
+4.2 Untrimmed gain
+------------------
+
+The trim does not act on the transconductance, so the absolute gain keeps its
+spread. For a DC input of 176.8 mV the output is 7.00 uA at tt, 6.62 uA at
+ss_cold and 7.47 uA at ff_hot (rms runs), which is 39.6, 37.4 and 42.2 uA/V, or
+-6.4% to +5.6% from the nominal 40 uA/V.
+
+4.3 Offset
+----------
+
+Over 20 mismatch samples at tt, the ix offset of gm and rect for DC inputs of
++176.8 and -176.8 mV is 0.05 uA on average with a sigma of 0.18 uA (``make
+offset``, schematic). Against the worse DC polarity this alone reaches 4.3%
+in the worst sample, and 6 of the 20 samples exceed 3%. The macro has no offset
+null yet.
+
 
 5 Area
 ======

@@ -34,7 +34,43 @@ resistor-string DAC, cancels the loop's residual error at production test.
 
 ## 1 Results
 
-RESULTS_TABLE
+The figures below come from the schematic, simulated at the three corners of
+the locked limits (tt 27 C 1.8 V, ss_cold -20 C 1.62 V with resistors and
+capacitors high, ff_hot 85 C 1.98 V with them low) by `signoff run
+signoff/issrim.toml`, which writes them to `build/signoff/issrim/spec/table.md`.
+The last eight rows are the project's own. The two amplifier margins come
+from decks that build the broken loop from the cells' own subcircuits. The sign-off ends SIGNOFF
+OPEN until every row in `signoff/pending` is closed; that list gives each open
+row's figure and reason.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Core error after trim, Iw 10 uA, Ix 1-15 uA DC | at most 0.3 uA | 0.16434 uA | ff_hot | met on the schematic |
+| Core error after trim, mismatch run | at most 0.6 uA | - | - | no figure: samples cannot be trimmed |
+| RMS error, 500 kHz, 250 mV peak, typical | at most 3 % | 0.2987 % | tt | met on the schematic |
+| RMS error, 500 kHz, 250 mV peak | at most 5 % | 0.2987 % | tt | met on the schematic |
+| RMS error at every corner (stretch) | at most 3 % | 0.2987 % | tt | met on the schematic (stretch) |
+| Start-up from enable to within 5% of final, 25 mV 50 kHz input | at most 400 us | 359.9 us | ss_cold | met on the schematic |
+| Averaging-loop phase margin, 125 mV DC input | at least 55 deg | 159.32 deg | ss_cold | met on the schematic |
+| Rectifier amplifier phase margin, least over signal current | at least 45 deg | 52.942 deg | ff_hot | met |
+| Output amplifier phase margin, least over copy current | at least 45 deg | 70.882 deg | ss_cold | met |
+| Output noise, 125 mV DC input, 10 Hz to 100 kHz | at most 20 nA | 2.1212 nA | ff_hot | met on the schematic |
+| Output noise (stretch) | at most 10 nA | 2.1212 nA | ff_hot | met on the schematic (stretch) |
+| Supply current, full-scale input, typical | at most 270 uA | 201.7 uA | tt | met on the schematic |
+| Model against transistors, 500 kHz, % of reading | at most 1.5 % | - | - | not built yet |
+| Logic bench failures | at most 0 count | - | - | not built yet |
+| Outputs unknown after reset | at most 0 count | - | - | not built yet |
+| Routed logic: violations | at most 0 count | - | - | not built yet |
+| Routed logic: worst slack, slow corner | at least 0 ns | - | - | not built yet |
+| Routed logic: worst slack, fast corner | at least 0 ns | - | - | not built yet |
+| Trim point repeat between search and sweep | at most 1 nA | 0 nA | tt | met on the schematic |
+| Trim point repeat, mismatch run | at most 1 nA | - | - | no figure: samples cannot be trimmed |
+| RMS error, 35 kHz, 250 mV peak, typical | at most 3 % | 0.52559 % | tt | met on the schematic |
+| RMS error, 35 kHz, 250 mV peak | at most 5 % | 0.86561 % | ss_cold | met on the schematic |
+| Supply current with EN low, full-scale input | at most 1 uA | 0.0050411 uA | ff_hot | met on the schematic |
+| RMS error, 500 kHz, 25 mV peak, typical | at most 3 % | 11.564 % | tt | missed on the schematic |
+| RMS error, 500 kHz, 25 mV peak | at most 5 % | 17.191 % | ss_cold | missed on the schematic |
+| RMS error, twelve in-phase tones 40 to 480 kHz, 250 mV peak | at most 5 % | 18.718 % | ss_cold | missed on the schematic |
 
 ## 2 Use
 

@@ -11,7 +11,7 @@ TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim trim unit signoff test layout model offset clean
+.PHONY: sim trim unit signoff test layout model offset plots clean
 
 # whole converter at one condition
 sim:
@@ -48,3 +48,7 @@ clean:
 # ix offset spread of gm and rect over 20 mismatch samples, typical corner
 offset:
 	$(TCLSH) tcl/offset.tcl 20 $(BUILD)/offset
+
+# datasheet plots from the last sign-off run (needs gnuplot)
+plots:
+	$(TCLSH) tcl/plots.tcl

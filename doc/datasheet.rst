@@ -236,6 +236,11 @@ crosses unity between 270 and 380 Hz, where its margin is measured.
 4.1 Error before and after trim
 -------------------------------
 
+.. figure:: plots/core_error.png
+
+   Core error after trim against Ix at Iw = 10 uA, from the core_error runs of
+   the sign-off (schematic). ``make plots`` draws it from that run's logs.
+
 Before trim, at the middle code 16, the core error over Ix of 1 to 15 uA is 0.26
 to 0.40 uA over the three corners. After trim it is 0.08 to 0.16 uA. One code
 moves IOUT at the trim point by about 0.04 uA.
@@ -245,7 +250,16 @@ error of 0.46 uA at worst. The other 11 cannot be trimmed, because the trimmed
 degeneration can only lower Iout and these samples leave Iout 0.20 to 1.75 uA
 under 22.5 uA at code 31. The mismatch row is therefore not met.
 
-4.2 Untrimmed gain
+4.2 Start-up
+------------
+
+.. figure:: plots/startup.png
+
+   IOUT after EN rises with a 25 mV peak 50 kHz input at code 16, from the
+   startup runs of the sign-off (schematic). The output overshoots while Iw
+   is still near the bleed level and settles from above.
+
+4.3 Untrimmed gain
 ------------------
 
 The trim does not act on the transconductance, so the absolute gain keeps its
@@ -253,7 +267,7 @@ spread. For a DC input of 176.8 mV the output is 7.00 uA at tt, 6.62 uA at
 ss_cold and 7.47 uA at ff_hot (rms runs), which is 39.6, 37.4 and 42.2 uA/V, or
 -6.4% to +5.6% from the nominal 40 uA/V.
 
-4.3 Offset
+4.4 Offset
 ----------
 
 Over 20 mismatch samples at tt, the ix offset of gm and rect for DC inputs of

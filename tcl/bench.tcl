@@ -110,7 +110,7 @@ proc main {arguments} {
             try {
                 lassign [converter::trim session] code residual
             } finally {
-                converter::close_session session
+                spice::close_session session
             }
             puts [format "trim code   %d" $code]
             puts [format "residual    %+.4f uA" $residual]

@@ -17,7 +17,7 @@ namespace eval converter {
     variable source_ohm 1k
     variable load_ohm 5k
     variable load_v 0.6
-    # averaging starts after about 3.5 closed-loop time constants of the slowest corner
+    # averaging starts after about three closed-loop time constants of the slowest corner
     variable settle_s 350e-6
 }
 
@@ -209,14 +209,9 @@ proc converter::core_error {folder header netlist temp vdd} {
         set again [expr {[converter::test_point session $ix_trim_ua] - $ix_trim_ua * $ix_trim_ua / $iw_test_ua}]
         dict set figures repeat_na [expr {abs($again - $residual) * 1000.0}]
     } finally {
-        converter::close_session session
+        spice::close_session session
     }
     return $figures
-}
-
-proc converter::close_session {sessionName} {
-    upvar 1 $sessionName session
-    spice::close_session session
 }
 
 # RMS bench: trim, DC of equal RMS in both polarities, then the signal
@@ -237,7 +232,6 @@ proc converter::rms {folder header netlist temp vdd tones peak} {
             spice::command session "alter vinp dc=[expr {0.5 + $half}]\nalter vinn dc=[expr {0.5 - $half}]"
             lappend outputs [converter::iout_ua session]
         }
-        spice::command session "alter vinp dc=0.5\nalter vinn dc=0.5"
         lassign $outputs dc_positive dc_negative
 
         # average over whole periods of the lowest tone, after the loop has settled
@@ -263,7 +257,7 @@ proc converter::rms {folder header netlist temp vdd tones peak} {
         puts stderr [format "trim code %d, DC +: %.4f uA, DC -: %.4f uA, signal: %.4f uA" \
             $code $dc_positive $dc_negative $signal]
     } finally {
-        converter::close_session session
+        spice::close_session session
     }
     return $figures
 }

@@ -85,8 +85,10 @@ make test
 `make sim` trims the part at 27 C and 1.8 V, then prints the output for DC
 inputs of both polarities and for a 500 kHz sine of 250 mV peak, with the RMS
 error and the supply current. `make trim CORNER=ff` prints the trim code and
-its residual. `make unit` runs the project's own tests alone. `make layout`
-and `make model` are not built yet and stop with a message.
+its residual. `make unit` runs the project's own tests alone. `make offset`
+records the ix offset of gm and rect over 20 mismatch samples, and `make plots`
+draws the datasheet's plots from the last sign-off run (it needs gnuplot).
+`make layout` and `make model` are not built yet and stop with a message.
 
 ## 3 Tools
 
@@ -112,4 +114,4 @@ and calls `make test`.
 | `tcl/` | the converter benches, the trim search and the measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the trim search and measurements, with their inputs in `tests/cases/` |
-| `doc/` | datasheet, design review and design notes |
+| `doc/` | datasheet, design review and design notes; `doc/plots/` holds plots drawn by `make plots` |

@@ -26,20 +26,7 @@ proc kit_header {folder corner temp vdd} {
 }
 
 proc kit_netlist {folder} {
-    set root $::converter::root
-    set netlist [file join $folder cells.spice]
-    set handle [open $netlist w]
-    foreach cell {bias gm rect core lpf trimdac} {
-        set path [file join $root spice $cell.spice]
-        if {![file exists $path]} {
-            error "missing cell netlist $path"
-        }
-        set source [open $path r]
-        puts $handle [read $source]
-        close $source
-    }
-    close $handle
-    return $netlist
+    return [spice::write_cells [file join $folder cells.spice] $::converter::root {bias gm rect core lpf trimdac}]
 }
 
 # sign-off environment

@@ -7,6 +7,9 @@ source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lassign $argv samples folder
+if {![info exists ::env(PDK_ROOT)]} {
+    error "PDK_ROOT is not set"
+}
 file mkdir $folder
 set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
@@ -14,20 +17,10 @@ set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.sp
 set handle [open [file join $folder .spiceinit] w]
 puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
 close $handle
-set handle [open [file join $folder cells.spice] w]
-foreach cell {bias gm rect} {
-    set source [open [file join $root spice $cell.spice] r]
-    puts $handle [read $source]
-    close $source
-}
-close $handle
+spice::write_cells [file join $folder cells.spice] $root {bias gm rect}
 set source [open [file join $root benches blocks front_offset.sp] r]
 set bench [read $source]
 close $source
-
-if {![info exists ::env(PDK_ROOT)]} {
-    error "PDK_ROOT is not set"
-}
 
 # one batch run a sample, each with its own seed
 set offsets {}

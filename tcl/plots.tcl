@@ -22,6 +22,20 @@ proc read_text {path} {
     return $text
 }
 
+# one PNG through a gnuplot script in the work folder
+proc draw {name settings plot} {
+    global work output
+    set script [file join $work $name.gp]
+    set handle [open $script w]
+    puts $handle "set terminal pngcairo size 640,400 font ',10' noenhanced
+set output '[file join $output $name.png]'
+set grid
+$settings
+plot $plot"
+    close $handle
+    exec gnuplot $script
+}
+
 # core error after trim against Ix, one curve a corner
 set curves {}
 foreach corner {tt ss_cold ff_hot} {
@@ -35,18 +49,10 @@ foreach corner {tt ss_cold ff_hot} {
     close $handle
     lappend curves "'$data' using 1:2 with linespoints title '$corner, code $code'"
 }
-set script [file join $work core_error.gp]
-set handle [open $script w]
-puts $handle "set terminal pngcairo size 640,400 font ',10' noenhanced
-set output '[file join $output core_error.png]'
-set xlabel 'Ix (uA), Iw = 10 uA'
+draw core_error {set xlabel 'Ix (uA), Iw = 10 uA'
 set ylabel 'IOUT - Ix*Ix/Iw (uA)'
-set yrange \[-0.35:0.35\]
-set grid
-set key bottom left
-plot 0.3 with lines dashtype 2 lc rgb 'red' title 'limit', -0.3 with lines dashtype 2 lc rgb 'red' notitle, [join $curves {, }]"
-close $handle
-exec gnuplot $script
+set yrange [-0.35:0.35]
+set key bottom left} "0.3 with lines dashtype 2 lc rgb 'red' title 'limit', -0.3 with lines dashtype 2 lc rgb 'red' notitle, [join $curves {, }]"
 
 # start-up from enable
 set curves {}
@@ -55,14 +61,6 @@ foreach corner {tt ss_cold ff_hot} {
     read_text $data
     lappend curves "'$data' using (\$1*1e6):(\$2*1e6) with lines title '$corner'"
 }
-set script [file join $work startup.gp]
-set handle [open $script w]
-puts $handle "set terminal pngcairo size 640,400 font ',10' noenhanced
-set output '[file join $output startup.png]'
-set xlabel 'time (us), EN rises at 10 us'
+draw startup {set xlabel 'time (us), EN rises at 10 us'
 set ylabel 'IOUT (uA), 25 mV peak 50 kHz input'
-set grid
-set key bottom right
-plot [join $curves {, }]"
-close $handle
-exec gnuplot $script
+set key bottom right} [join $curves {, }]

@@ -87,6 +87,25 @@ proc spice::check {text {commands {}}} {
     }
 }
 
+# the named cells' netlists, one after another in one file
+proc spice::write_cells {path root cells} {
+    set handle [open $path w]
+    try {
+        foreach cell $cells {
+            set netlist [file join $root spice $cell.spice]
+            if {![file exists $netlist]} {
+                error "missing cell netlist $netlist"
+            }
+            set source [open $netlist r]
+            puts $handle [read $source]
+            close $source
+        }
+    } finally {
+        close $handle
+    }
+    return $path
+}
+
 # value of "name = number" in ngspice output
 proc spice::value {text name} {
     set pattern "(?n)^\\s*[regsub -all {[][().\\*+?^$|]} $name {\\\0}]\\s*=\\s*(\\S+)"

@@ -4,7 +4,6 @@
 
 namespace eval trim {
     variable bits 5
-    variable target_ua 22.5
     # Raising the code raises vc, which lowers the degeneration under the
     # output device and raises Iout at the trim point, so the residual rises
     # with the code.

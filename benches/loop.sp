@@ -27,7 +27,9 @@ vout    iout_s  0   0.6
 xbias    VDD 0 IBIAS EN ibgm ibrn ibrp ibcn ibcp ibdac bleed              bias
 xgm      VDD 0 INP INN ibgm isp isn                                       gm
 xrect    VDD 0 isp isn ibrn ibrp ix                                       rect
-xcore    VDD 0 EN TEST ix IXT IWT bleed ibcn ibcp vs vc vl vf_core IOUT   core
+xsteer   VDD 0 TEST ix IXT bleed IWT b3 iw                                core_steer
+xcbias   VDD 0 ibcn ibcp pc nc vs                                         core_bias
+xcore    VDD 0 EN ibcn ibcp pc nc vs vc b3 iw bleed vl vf_core IOUT       core
 xlpf     VDD vl vf_lpf                                                    lpf
 xtrimdac VDD 0 EN TRIM4 TRIM TRIM TRIM TRIM vs ibdac vc                   trimdac
 

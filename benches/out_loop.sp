@@ -3,6 +3,7 @@ output amplifier loop gain at copy currents of 1 and 22.5 uA
 * out_loop.sp   output amplifier stability
 * ---------------------------------------------------------------------------
 
+.include spice/core_bias.spice
 .include spice/core.spice
 
 * supply and the bias cell's 5 uA currents

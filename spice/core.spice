@@ -3,36 +3,6 @@
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
-* bias voltages
-* ---------------------------------------------------------------------------
-
-.subckt core_bias VDD VSS ibcn ibcp pc nc vs
-
-* reference diodes
-xpb    ibcn  ibcn  VDD   VDD   sky130_fd_pr__pfet_01v8     w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 5 uA diode for the pfet sources
-xnb    ibcp  ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 5 uA diode for the nfet sources
-
-* pfet cascode bias
-xpcn   pc    ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 5 uA copy
-xpcd   pc    pc    VDD   VDD   sky130_fd_pr__pfet_01v8     w=4     l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ narrow, about 0.2 V on the pfet mains
-
-* nfet cascode bias
-xncp   nc    ibcn  VDD   VDD   sky130_fd_pr__pfet_01v8     w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 5 uA copy
-xncd   nc    nc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.5   l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ narrow, about 0.25 V on the nfet mains
-
-* loop cascode and trim reference
-xvsp   vs    ibcn  VDD   VDD   sky130_fd_pr__pfet_01v8     w=2.5   l=2    ad=0.725  as=0.725  pd=5.58   ps=5.58   $ 2.5 uA copy
-xvst   vs    vs    vsb   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ narrow, VGS rising with temperature
-xvsb   vsb   vsb   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ wide, VGS falling with temperature
-
-* wire estimates
-cwpc   pc    VSS   5f  $ wire estimate
-cwnc   nc    VSS   5f  $ wire estimate
-cwvs   vs    VSS   10f $ wire estimate
-
-.ends core_bias
-
-* ---------------------------------------------------------------------------
 * output amplifier and copies
 * ---------------------------------------------------------------------------
 
@@ -82,16 +52,11 @@ cwsr   vsr   VSS   10f $ wire estimate
 * core
 * ---------------------------------------------------------------------------
 
-.subckt core VDD VSS EN TEST ix IXT IWT bleed ibcn ibcp vs vc vl vf IOUT
+.subckt core VDD VSS EN ibcn ibcp pc nc vs vc b3 iw ret vl vf IOUT
 
-* control inverters
+* enable inverter
 xenp   enb   EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ minimum logic
 xenn   enb   EN    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long against leakage
-xtsp   tb    TEST  VDD   VDD   sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ minimum logic
-xtsn   tb    TEST  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long against leakage
-
-* biases
-xbias  VDD VSS ibcn ibcp pc nc vs core_bias
 
 * ---------------------------------------------------------------------------
 * translinear loop
@@ -186,25 +151,7 @@ xrl1   VDD   rl1   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       
 xrl2   rl1   vl    VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ RL unit, w=1 for matching
 
 * amplifier and copies
-xamp   VDD VSS EN vf vso vso IOUT bleed ibcn ibcp pc core_amp
-
-* ---------------------------------------------------------------------------
-* TEST steering
-* ---------------------------------------------------------------------------
-
-* Ix from ix or IXT
-xsxn   ix    tb    b3    VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long against leakage, the pfet conducts
-xsxp   ix    TEST  b3    VDD   sky130_fd_pr__pfet_01v8     w=10    l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58  $ low drop at 15 uA near VDD
-xstn   IXT   TEST  b3    VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long against leakage, the pfet conducts
-xstp   IXT   tb    b3    VDD   sky130_fd_pr__pfet_01v8     w=10    l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58  $ low drop at 15 uA near VDD
-xdx    ix    TEST  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ dump, long against leakage
-
-* Iw from the return or IWT
-xswn   bleed tb    iw    VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ long against leakage, wide for 12 uA
-xswp   bleed TEST  iw    VDD   sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ completes the gate
-xsin   IWT   TEST  iw    VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ long against leakage, wide for 12 uA
-xsip   IWT   tb    iw    VDD   sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ completes the gate
-xdr    bleed TEST  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ dump, long against leakage
+xamp   VDD VSS EN vf vso vso IOUT ret ibcn ibcp pc core_amp
 
 * ---------------------------------------------------------------------------
 * power-down
@@ -227,7 +174,7 @@ cwiw   iw    VSS   10f $ wire estimate
 cwpr   pr    VSS   10f $ wire estimate
 cwpg   pg    VSS   10f $ wire estimate
 cwpw   pw    VSS   10f $ wire estimate
-cwbl   bleed VSS   10f $ wire estimate
+cwrt   ret   VSS   10f $ wire estimate
 cwvc   vc    VSS   10f $ wire estimate
 
 .ends core

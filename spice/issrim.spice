@@ -10,7 +10,9 @@ xbias    VDD VSS IBIAS EN ibgm ibrn ibrp ibcn ibcp ibdac bleed     bias
 * signal path
 xgm      VDD VSS INP INN ibgm isp isn                             gm
 xrect    VDD VSS isp isn ibrn ibrp ix                             rect
-xcore    VDD VSS EN TEST ix IXT IWT bleed ibcn ibcp vs vc vl vf IOUT core
+xsteer   VDD VSS TEST ix IXT bleed IWT b3 iw                      core_steer
+xcbias   VDD VSS ibcn ibcp pc nc vs                               core_bias
+xcore    VDD VSS EN ibcn ibcp pc nc vs vc b3 iw bleed vl vf IOUT  core
 xlpf     VDD vl vf                                                lpf
 
 * compensation trim

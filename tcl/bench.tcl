@@ -26,7 +26,7 @@ proc kit_header {folder corner temp vdd} {
 }
 
 proc kit_netlist {folder} {
-    return [spice::write_cells [file join $folder cells.spice] $::converter::root {bias gm rect core lpf trimdac}]
+    return [spice::write_cells [file join $folder cells.spice] $::converter::root {bias gm rect core_steer core_bias core lpf trimdac}]
 }
 
 # sign-off environment

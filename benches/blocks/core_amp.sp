@@ -4,6 +4,8 @@
 * ---------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../spice/core_bias.spice
+.include ../../spice/core_steer.spice
 .include ../../spice/core.spice
 .option num_threads=1
 

@@ -4,6 +4,8 @@
 * ---------------------------------------------------------------------------
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../spice/core_bias.spice
+.include ../../spice/core_steer.spice
 .include ../../spice/core.spice
 .option num_threads=1
 
@@ -31,7 +33,9 @@ vfl    vf   vl   0
 ec     vcs  0    vs   0    1
 vstep  vcs  vc   0.8
 
-xcore  VDD 0 EN TEST ix IXT IWT bleed ibcn ibcp vs vc vl vf IOUT core
+xsteer VDD 0 TEST ix IXT bleed IWT b3 iw core_steer
+xcbias VDD 0 ibcn ibcp pc nc vs core_bias
+xcore  VDD 0 EN ibcn ibcp pc nc vs vc b3 iw bleed vl vf IOUT core
 
 .control
 set num_threads=1

@@ -22,14 +22,14 @@ xmir1  y1    y1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=4    ad=0.2
 xmir2  g     y1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1 uA fold, small for a fast mirror pole
 
 * IOUT copy
-xrs1   VDD   rs1   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
-xrs2   rs1   vso   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
+xrs1   VDD   rs1   VSS   sky130_fd_pr__res_high_po         w=1.41  l=27.8       $ matched to RL
+xrs2   rs1   vso   VSS   sky130_fd_pr__res_high_po         w=1.41  l=27.8       $ matched to RL
 xcom   ko    g     vso   vso   sky130_fd_pr__pfet_01v8     w=400   l=0.25 ad=116    as=116    pd=800.6  ps=800.6  $ wide, holds g above 0.1 V at 22.5 uA when cold
 xcoc   IOUT  VSS   ko    VDD   sky130_fd_pr__pfet_01v8     w=400   l=0.5  ad=116    as=116    pd=800.6  ps=800.6  $ gate at VSS, wide for compliance
 
 * Iw return copy
-xrr1   VDD   rr1   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
-xrr2   rr1   vsr   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ matched to RL
+xrr1   VDD   rr1   VSS   sky130_fd_pr__res_high_po         w=1.41  l=27.8       $ matched to RL
+xrr2   rr1   vsr   VSS   sky130_fd_pr__res_high_po         w=1.41  l=27.8       $ matched to RL
 xcrm   kr    g     vsr   vsr   sky130_fd_pr__pfet_01v8     w=400   l=0.25 ad=116    as=116    pd=800.6  ps=800.6  $ matches the IOUT copy
 xcrc   ret   VSS   kr    VDD   sky130_fd_pr__pfet_01v8     w=400   l=0.5  ad=116    as=116    pd=800.6  ps=800.6  $ matches the IOUT copy
 
@@ -38,13 +38,6 @@ xcc    g     VDD   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, sets the
 
 * power-down
 xoff   g     EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ long against leakage into the 1 uA fold
-
-* wire estimates
-cwx1   x1    VSS   5f  $ wire estimate
-cwx2   x2    VSS   5f  $ wire estimate
-cwg    g     VSS   20f $ wire estimate
-cwso   vso   VSS   10f $ wire estimate
-cwsr   vsr   VSS   10f $ wire estimate
 
 .ends core_amp
 
@@ -147,8 +140,8 @@ xpa    s1    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=14    l=1    ad=4.0
 * RL, two units
 * Three units (20 kOhm) took M1 out of saturation at Ix = 15 uA at ss_cold
 * with the resistors high, which cost 0.45 uA of core error.
-xrl1   VDD   rl1   VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ RL unit, w=1 for matching
-xrl2   rl1   vl    VSS   sky130_fd_pr__res_high_po         w=1     l=19.4       $ RL unit, w=1 for matching
+xrl1   VDD   rl1   VSS   sky130_fd_pr__res_high_po         w=1.41  l=27.8       $ RL unit, a drawn width of the kit
+xrl2   rl1   vl    VSS   sky130_fd_pr__res_high_po         w=1.41  l=27.8       $ RL unit, a drawn width of the kit
 
 * amplifier and copies
 xamp   VDD VSS EN vf vso vso IOUT ret ibcn ibcp pc core_amp
@@ -161,20 +154,5 @@ xoa    a     enb   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1    ad=0.1
 xow    iw    enb   VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds the Iw mirror off
 xopr   pg    EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds the Iout/2 copy off
 xopw   pw    EN    VDD   VDD   sky130_fd_pr__pfet_01v8     w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds the Iw copies off
-
-* ---------------------------------------------------------------------------
-* wire estimates
-* ---------------------------------------------------------------------------
-
-cwb3   b3    VSS   20f $ wire estimate
-cwa    a     VSS   15f $ wire estimate
-cwc    c     VSS   10f $ wire estimate
-cwvl   vl    VSS   10f $ wire estimate
-cwiw   iw    VSS   10f $ wire estimate
-cwpr   pr    VSS   10f $ wire estimate
-cwpg   pg    VSS   10f $ wire estimate
-cwpw   pw    VSS   10f $ wire estimate
-cwrt   ret   VSS   10f $ wire estimate
-cwvc   vc    VSS   10f $ wire estimate
 
 .ends core

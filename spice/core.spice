@@ -14,8 +14,8 @@ xinp   x1    vf    t     VSS   sky130_fd_pr__nfet_01v8_lvt w=40    l=2    ad=11.
 xinn   x2    fb    t     VSS   sky130_fd_pr__nfet_01v8_lvt w=40    l=2    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ large area for flicker noise
 
 * folded cascode
-xtop1  x1    pb    VDD   VDD   sky130_fd_pr__pfet_01v8     w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 5 uA copy
-xtop2  x2    pb    VDD   VDD   sky130_fd_pr__pfet_01v8     w=5     l=2    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 5 uA copy
+xtop1  x1    pb    VDD   VDD   sky130_fd_pr__pfet_01v8     w=10     l=4     ad=2.9    as=2.9    pd=20.58  ps=20.58   $ 5 uA copy
+xtop2  x2    pb    VDD   VDD   sky130_fd_pr__pfet_01v8     w=10     l=4     ad=2.9    as=2.9    pd=20.58  ps=20.58   $ 5 uA copy
 xcas1  y1    pc    x1    VDD   sky130_fd_pr__pfet_01v8     w=20    l=0.5  ad=5.8    as=5.8    pd=40.58  ps=40.58  $ low VSG keeps the tops saturated
 xcas2  g     pc    x2    VDD   sky130_fd_pr__pfet_01v8     w=20    l=0.5  ad=5.8    as=5.8    pd=40.58  ps=40.58  $ low VSG keeps the tops saturated
 xmir1  y1    y1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1 uA fold, small for a fast mirror pole
@@ -56,27 +56,27 @@ xenn   enb   EN    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.5  ad=0.1
 * ---------------------------------------------------------------------------
 
 * M4, lower right
-xm4a   c     c     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
-xm4b   c     c     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
-xm4c   c     c     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
-xm4d   c     c     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm4a   c     c     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58     $ loop half unit, W/L 2
+xm4b   c     c     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58    $ loop half unit, W/L 2
+xm4c   c     c     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58    $ loop half unit, W/L 2
+xm4d   c     c     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58    $ loop half unit, W/L 2
 
 * M3, upper right, deep n-well
-xm3a   b3    b3    c     c     sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
-xm3b   b3    b3    c     c     sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
-xm3c   b3    b3    c     c     sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
-xm3d   b3    b3    c     c     sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm3a   b3    b3    c     c     sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58    $ loop half unit, W/L 2
+xm3b   b3    b3    c     c     sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58    $ loop half unit, W/L 2
+xm3c   b3    b3    c     c     sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58    $ loop half unit, W/L 2
+xm3d   b3    b3    c     c     sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58    $ loop half unit, W/L 2
 
 * M2, upper left, deep n-well
 * M2 is a diode on b3 so that its VDS equals that of M3 and M4. With
 * its drain on VDD the supply moved Iout by 0.4 uA at Ix of 15 uA.
-xm2a   b3    b3    a     a     sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
-xm2b   b3    b3    a     a     sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm2a   b3    b3    a     a     sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58    $ loop half unit, W/L 2
+xm2b   b3    b3    a     a     sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58    $ loop half unit, W/L 2
 
 * M1 and its half replica
-xm1a   s1    a     s1d   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
-xm1b   s1    a     s1d   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
-xm1r   sr    a     srd   VSS   sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ loop half unit, W/L 2
+xm1a   s1    a     s1d   VSS   sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58    $ loop half unit, W/L 2
+xm1b   s1    a     s1d   VSS   sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58    $ loop half unit, W/L 2
+xm1r   sr    a     srd   VSS   sky130_fd_pr__nfet_01v8_lvt w=8      l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58    $ loop half unit, W/L 2
 
 * replica cascodes, deep n-well
 xq1a   vl    vs    s1    s1    sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ same density as M1, equal drains
@@ -87,9 +87,9 @@ xqr    pr    vs    sr    sr    sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.3
 * The trimmed devices degenerate M1 and its replica alike. Their drop
 * takes from VGS1 what the loop gains at high Ix, and vc follows vs
 * so that the overdrive tracks the lvt threshold.
-xk1a   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=120   l=0.5  ad=34.8   as=34.8   pd=240.6  ps=240.6  $ about 75 ohm at 0.2 V overdrive
-xk1b   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=120   l=0.5  ad=34.8   as=34.8   pd=240.6  ps=240.6  $ about 75 ohm at 0.2 V overdrive
-xkr    srd   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=120   l=0.5  ad=34.8   as=34.8   pd=240.6  ps=240.6  $ about 75 ohm at 0.2 V overdrive
+xk1a   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=36     l=0.5   ad=10.44  as=10.44  pd=72.58  ps=72.58   $ about 190 ohm at 0.2 V overdrive
+xk1b   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=36     l=0.5   ad=10.44  as=10.44  pd=72.58  ps=72.58   $ about 190 ohm at 0.2 V overdrive
+xkr    srd   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=36     l=0.5   ad=10.44  as=10.44  pd=72.58  ps=72.58   $ about 190 ohm at 0.2 V overdrive
 
 * ---------------------------------------------------------------------------
 * loop currents
@@ -99,39 +99,39 @@ xkr    srd   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=120   l=0.5  ad=34.
 * The copy is 1.8 percent short. That fixed share of the high-Ix
 * correction does not drift with temperature, unlike the trimmed drop.
 xfol   VDD   pr    pg    pg    sky130_fd_pr__nfet_01v8_lvt w=10    l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ level shift, lifts pr above the replica cascode
-xfos   pg    ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 2.5 uA follower bias
-xpra   mr    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80    l=1    ad=23.2   as=23.2   pd=160.6  ps=160.6  $ mirror unit, W/L 80 for a low VSG
+xfos   pg    ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=4      l=2     ad=1.16   as=1.16   pd=8.58   ps=8.58       $ 10 uA follower bias, keeps the copy gate pole near 10 MHz
+xpra   mr    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80     l=1     ad=23.2   as=23.2   pd=160.58 ps=160.58  $ mirror unit, W/L 80 for a low VSG
 xprc   pr    pc    mr    VDD   sky130_fd_pr__pfet_01v8     w=40    l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58  $ wide cascode for headroom at b3
-xpoa   mo    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=78.6  l=1    ad=22.79  as=22.79  pd=157.8  ps=157.8  $ mirror unit less 1.8 percent
+xpoa   mo    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=84.64  l=1     ad=24.5456 as=24.5456 pd=169.86 ps=169.86  $ mirror unit and 5.8 percent
 xpoc   b3    pc    mo    VDD   sky130_fd_pr__pfet_01v8     w=40    l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58  $ wide cascode for headroom at b3
 
 * Iw diode and sinks
 xnwc   iw    nc    nw    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ cascode, equal VDS on the mains
-xnwa   nw    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror unit, long for matching
-xnwb   nw    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror unit, long for matching
-xnaa   na    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror unit, long for matching
-xnab   na    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror unit, long for matching
+xnwa   nw    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20     l=16    ad=5.8    as=5.8    pd=40.58  ps=40.58    $ mirror unit, long for matching
+xnwb   nw    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20     l=16    ad=5.8    as=5.8    pd=40.58  ps=40.58    $ mirror unit, long for matching
+xnaa   na    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20     l=16    ad=5.8    as=5.8    pd=40.58  ps=40.58    $ mirror unit, long for matching
+xnab   na    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20     l=16    ad=5.8    as=5.8    pd=40.58  ps=40.58    $ mirror unit, long for matching
 xnac   a     nc    na    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ cascode, equal VDS on the mains
-xnpa   np    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror unit, long for matching
-xnpb   np    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=5     l=4    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ mirror unit, long for matching
+xnpa   np    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20     l=16    ad=5.8    as=5.8    pd=40.58  ps=40.58    $ mirror unit, long for matching
+xnpb   np    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20     l=16    ad=5.8    as=5.8    pd=40.58  ps=40.58    $ mirror unit, long for matching
 xnpc   pw    nc    np    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ cascode, equal VDS on the mains
 
 * Iw for M2 and Iw/2 into b3
 * The extra device adds 8.8 percent of Iw/2, which raises Iout by
 * about 0.044 Ix and levels the residual across the range.
-xpwa   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80    l=1    ad=23.2   as=23.2   pd=160.6  ps=160.6  $ mirror unit, W/L 80 for a low VSG
-xpwb   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80    l=1    ad=23.2   as=23.2   pd=160.6  ps=160.6  $ mirror unit, W/L 80 for a low VSG
+xpwa   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58  $ mirror unit, W/L 80 for a low VSG
+xpwb   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58  $ mirror unit, W/L 80 for a low VSG
 xpwc   pw    pc    mw    VDD   sky130_fd_pr__pfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58  $ cascode
-xpia   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80    l=1    ad=23.2   as=23.2   pd=160.6  ps=160.6  $ mirror unit, W/L 80 for a low VSG
-xpib   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80    l=1    ad=23.2   as=23.2   pd=160.6  ps=160.6  $ mirror unit, W/L 80 for a low VSG
-xpic   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80    l=1    ad=23.2   as=23.2   pd=160.6  ps=160.6  $ mirror unit, W/L 80 for a low VSG
-xpie   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=7     l=1    ad=2.03   as=2.03   pd=14.58  ps=14.58  $ 8.8 percent of Iw/2
+xpia   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58  $ mirror unit, W/L 80 for a low VSG
+xpib   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58  $ mirror unit, W/L 80 for a low VSG
+xpic   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58  $ mirror unit, W/L 80 for a low VSG
+xpie   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=14     l=2     ad=4.06   as=4.06   pd=28.58  ps=28.58   $ 8.8 percent of Iw/2
 xpid   b3    pc    mi    VDD   sky130_fd_pr__pfet_01v8     w=30    l=1    ad=8.7    as=8.7    pd=60.58  ps=60.58  $ wide cascode for headroom at b3
 
 * low-Ix correction
 * Moderate inversion leaves Iout about 0.9 uA high at low Ix. A fixed
 * 8.8 percent of Iw is sourced into s1, so RL carries that much less.
-xpa    s1    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=14    l=1    ad=4.06   as=4.06   pd=28.58  ps=28.58  $ 0.88 uA at Iw of 10 uA
+xpa    s1    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=28     l=2     ad=8.12   as=8.12   pd=56.58  ps=56.58   $ 0.88 uA at Iw of 10 uA
 
 * ---------------------------------------------------------------------------
 * load and output

@@ -21,9 +21,6 @@ CWO    out   VSS   5f   $ wire estimate
 
 .subckt trimdac VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vs ibdac vc
 
-* unit resistor length, 6.5 kOhm or 16 mV a code
-.param unit_l = 18.6
-
 * bit inverters
 XI0P   b0    TRIM0 VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ long for low leakage
 XI0N   b0    TRIM0 VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ long for low leakage
@@ -40,41 +37,44 @@ XIEN   en_b  EN    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29  a
 
 * follower from vs
 XEN    drain en_b  VDD   VDD  sky130_fd_pr__pfet_01v8     w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ a few mV drop at 2.5 uA
-XF     drain vs    t32   t32  sky130_fd_pr__nfet_01v8_lvt w=32  l=1   ad=9.28  as=9.28  pd=64.58 ps=64.58 $ own p-well, body on source: VGS near 0.42 V
+XF     drain vs    t32   t32  sky130_fd_pr__nfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58  $ own p-well, body on source, moderate inversion for its temperature slope
 
-* string, code k at tap tk, k units above ibdac
-XU31   t32   t31   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ w=1 for matching
-XU30   t31   t30   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU29   t30   t29   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU28   t29   t28   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU27   t28   t27   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU26   t27   t26   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU25   t26   t25   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU24   t25   t24   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU23   t24   t23   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU22   t23   t22   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU21   t22   t21   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU20   t21   t20   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU19   t20   t19   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU18   t19   t18   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU17   t18   t17   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU16   t17   t16   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU15   t16   t15   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU14   t15   t14   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU13   t14   t13   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU12   t13   t12   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU11   t12   t11   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU10   t11   t10   VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU9    t10   t9    VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU8    t9    t8    VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU7    t8    t7    VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU6    t7    t6    VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU5    t6    t5    VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU4    t5    t4    VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU3    t4    t3    VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU2    t3    t2    VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU1    t2    t1    VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
-XU0    t1    ibdac VSS  sky130_fd_pr__res_high_po w=1 l={unit_l} $ unit
+* string, code k at tap tk
+* The units taper so that every code moves Iout at the trim point by about
+* 0.11 uA at tt. The degeneration's effect is hyperbolic in its gate voltage,
+* so equal units gave steps from 0.05 uA at the top to over 1 uA at the bottom.
+XU31  t32   t31   VSS  sky130_fd_pr__res_high_po w=1 l=1.95   $ 1.01 kOhm
+XU30  t31   t30   VSS  sky130_fd_pr__res_high_po w=1 l=13.92  $ 4.90 kOhm
+XU29  t30   t29   VSS  sky130_fd_pr__res_high_po w=1 l=12.48  $ 4.43 kOhm
+XU28  t29   t28   VSS  sky130_fd_pr__res_high_po w=1 l=11.24  $ 4.03 kOhm
+XU27  t28   t27   VSS  sky130_fd_pr__res_high_po w=1 l=10.18  $ 3.69 kOhm
+XU26  t27   t26   VSS  sky130_fd_pr__res_high_po w=1 l=9.26   $ 3.39 kOhm
+XU25  t26   t25   VSS  sky130_fd_pr__res_high_po w=1 l=8.46   $ 3.13 kOhm
+XU24  t25   t24   VSS  sky130_fd_pr__res_high_po w=1 l=7.76   $ 2.90 kOhm
+XU23  t24   t23   VSS  sky130_fd_pr__res_high_po w=1 l=7.13   $ 2.70 kOhm
+XU22  t23   t22   VSS  sky130_fd_pr__res_high_po w=1 l=6.59   $ 2.52 kOhm
+XU21  t22   t21   VSS  sky130_fd_pr__res_high_po w=1 l=6.10   $ 2.36 kOhm
+XU20  t21   t20   VSS  sky130_fd_pr__res_high_po w=1 l=5.66   $ 2.22 kOhm
+XU19  t20   t19   VSS  sky130_fd_pr__res_high_po w=1 l=5.27   $ 2.09 kOhm
+XU18  t19   t18   VSS  sky130_fd_pr__res_high_po w=1 l=4.91   $ 1.97 kOhm
+XU17  t18   t17   VSS  sky130_fd_pr__res_high_po w=1 l=4.59   $ 1.87 kOhm
+XU16  t17   t16   VSS  sky130_fd_pr__res_high_po w=1 l=4.30   $ 1.78 kOhm
+XU15  t16   t15   VSS  sky130_fd_pr__res_high_po w=1 l=4.03   $ 1.69 kOhm
+XU14  t15   t14   VSS  sky130_fd_pr__res_high_po w=1 l=3.79   $ 1.61 kOhm
+XU13  t14   t13   VSS  sky130_fd_pr__res_high_po w=1 l=3.56   $ 1.54 kOhm
+XU12  t13   t12   VSS  sky130_fd_pr__res_high_po w=1 l=3.35   $ 1.47 kOhm
+XU11  t12   t11   VSS  sky130_fd_pr__res_high_po w=1 l=3.17   $ 1.41 kOhm
+XU10  t11   t10   VSS  sky130_fd_pr__res_high_po w=1 l=2.99   $ 1.35 kOhm
+XU9   t10   t9    VSS  sky130_fd_pr__res_high_po w=1 l=2.82   $ 1.30 kOhm
+XU8   t9    t8    VSS  sky130_fd_pr__res_high_po w=1 l=2.68   $ 1.25 kOhm
+XU7   t8    t7    VSS  sky130_fd_pr__res_high_po w=1 l=2.53   $ 1.20 kOhm
+XU6   t7    t6    VSS  sky130_fd_pr__res_high_po w=1 l=2.41   $ 1.16 kOhm
+XU5   t6    t5    VSS  sky130_fd_pr__res_high_po w=1 l=2.27   $ 1.12 kOhm
+XU4   t5    t4    VSS  sky130_fd_pr__res_high_po w=1 l=2.17   $ 1.08 kOhm
+XU3   t4    t3    VSS  sky130_fd_pr__res_high_po w=1 l=2.06   $ 1.05 kOhm
+XU2   t3    t2    VSS  sky130_fd_pr__res_high_po w=1 l=1.95   $ 1.01 kOhm
+XU1   t2    t1    VSS  sky130_fd_pr__res_high_po w=1 l=1.86   $ 0.98 kOhm
+XU0   t1    ibdac VSS  sky130_fd_pr__res_high_po w=1 l=1.77   $ 0.95 kOhm
 
 * selector level 0, TRIM0
 XM0_0  VDD VSS ibdac t1    m0_0  TRIM0 b0 trimdac_mux

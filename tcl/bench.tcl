@@ -26,7 +26,7 @@ proc kit_header {folder corner temp vdd} {
 }
 
 proc kit_netlist {folder} {
-    return [spice::write_cells [file join $folder cells.spice] $::converter::root {bias gm rect core_steer core_bias core lpf trimdac}]
+    return [spice::write_cells [file join $folder cells.spice] $::converter::root {bias gm rect core_steer core_bias core lpf trimdac offsetdac}]
 }
 
 # sign-off environment
@@ -60,7 +60,7 @@ proc main {arguments} {
     switch -- $bench {
         core_error {
             set figures [converter::core_error $folder $header $netlist $temp $vdd]
-            converter::print $figures {err_max_ua code residual_ua err_untrimmed_ua repeat_na}
+            converter::print $figures {err_max_ua code residual_ua step_max_ua err_untrimmed_ua repeat_na}
         }
         rms {
             set figures [converter::rms $folder $header $netlist $temp $vdd 500k 0.25]
@@ -86,6 +86,7 @@ proc main {arguments} {
         sim {
             set figures [converter::rms $folder $header $netlist $temp $vdd 500k 0.25]
             puts [format "trim code        %d" [dict get $figures code]]
+            puts [format "offset code      %+d" [dict get $figures offset_code]]
             puts [format "IOUT, DC +       %.4f uA" [dict get $figures dc_positive_ua]]
             puts [format "IOUT, DC -       %.4f uA" [dict get $figures dc_negative_ua]]
             puts [format "IOUT, sine       %.4f uA" [dict get $figures iout_ua]]
@@ -96,11 +97,14 @@ proc main {arguments} {
             set session [converter::start $folder $header $netlist]
             try {
                 lassign [converter::trim session] code residual
+                lassign [converter::null session] offset_code offset_residual
             } finally {
                 spice::close_session session
             }
-            puts [format "trim code   %d" $code]
-            puts [format "residual    %+.4f uA" $residual]
+            puts [format "trim code        %d" $code]
+            puts [format "residual         %+.4f uA" $residual]
+            puts [format "offset code      %+d" $offset_code]
+            puts [format "offset residual  %+.4f uA, DC + less DC -" $offset_residual]
         }
     }
 }

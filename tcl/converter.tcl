@@ -14,6 +14,8 @@ namespace eval converter {
     variable iw_test_ua 10.0
     variable ix_trim_ua 15.0
     variable sweep_ua {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    # offset null at full scale, the RMS of a 250 mV peak sine
+    variable null_dc_v 0.1767767
     variable source_ohm 1k
     variable load_ohm 5k
     variable load_v 0.6
@@ -60,6 +62,12 @@ vtrim3    trim3_s  0  dc 0
 vtrim2    trim2_s  0  dc 0
 vtrim1    trim1_s  0  dc 0
 vtrim0    trim0_s  0  dc 0
+vofs5     ofs5_s   0  dc 0
+vofs4     ofs4_s   0  dc 0
+vofs3     ofs3_s   0  dc 0
+vofs2     ofs2_s   0  dc 0
+vofs1     ofs1_s   0  dc 0
+vofs0     ofs0_s   0  dc 0
 ren       en_s     EN     $source_ohm
 rtest     test_s   TEST   $source_ohm
 rtrim4    trim4_s  TRIM4  $source_ohm
@@ -67,6 +75,12 @@ rtrim3    trim3_s  TRIM3  $source_ohm
 rtrim2    trim2_s  TRIM2  $source_ohm
 rtrim1    trim1_s  TRIM1  $source_ohm
 rtrim0    trim0_s  TRIM0  $source_ohm
+rofs5     ofs5_s   OFS5   $source_ohm
+rofs4     ofs4_s   OFS4   $source_ohm
+rofs3     ofs3_s   OFS3   $source_ohm
+rofs2     ofs2_s   OFS2   $source_ohm
+rofs1     ofs1_s   OFS1   $source_ohm
+rofs0     ofs0_s   OFS0   $source_ohm
 
 * tester currents
 ixt       0        IXT    dc 0
@@ -80,7 +94,7 @@ rinn      inn_0    INN    $source_ohm
 rload     IOUT     iout_s $load_ohm
 vout      iout_s   0  dc $load_v
 
-xdut VDD 0 INP INN IOUT IBIAS EN TEST IXT IWT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 issrim
+xdut VDD 0 INP INN IOUT IBIAS EN TEST IXT IWT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 issrim
 .end"
     close $handle
     return $deck
@@ -114,6 +128,16 @@ proc converter::set_code {sessionName code} {
     }
     spice::command session [join $commands "\n"]
     dict set session code $code
+}
+
+proc converter::set_offset {sessionName code} {
+    upvar 1 $sessionName session
+    set commands {}
+    foreach level [trim::offset_levels $code [dict get $session vdd]] bit {5 4 3 2 1 0} {
+        lappend commands "alter vofs$bit dc=$level"
+    }
+    spice::command session [join $commands "\n"]
+    dict set session offset_code $code
 }
 
 proc converter::set_test {sessionName on} {
@@ -152,6 +176,29 @@ proc converter::trim_residual {sessionName code} {
     return [expr {[converter::test_point session $ix_trim_ua] - $target}]
 }
 
+# trim point residual at one code, at the present condition
+proc converter::residual_at {sessionName code} {
+    upvar 1 $sessionName session
+    variable ix_trim_ua
+    variable iw_test_ua
+    converter::set_code session $code
+    return [expr {[converter::test_point session $ix_trim_ua] - $ix_trim_ua * $ix_trim_ua / $iw_test_ua}]
+}
+
+# largest change of the trim point residual between the code found and its neighbours
+proc converter::trim_step {sessionName code residual} {
+    upvar 1 $sessionName session
+    set step 0.0
+    foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+        if {$neighbour < 0 || $neighbour > 31} {
+            continue
+        }
+        set step [expr {max($step, abs([converter::residual_at session $neighbour] - $residual))}]
+    }
+    converter::set_code session $code
+    return $step
+}
+
 # production trim: TEST high, 27 C, 1.8 V
 proc converter::trim {sessionName} {
     upvar 1 $sessionName session
@@ -164,6 +211,41 @@ proc converter::trim {sessionName} {
     set session $::converter::searching
     lassign $result code residual
     converter::set_code session $code
+    return $result
+}
+
+proc converter::set_dc {sessionName volts} {
+    upvar 1 $sessionName session
+    spice::command session "alter vinp dc=[expr {0.5 + $volts / 2.0}]\nalter vinn dc=[expr {0.5 - $volts / 2.0}]"
+}
+
+# IOUT difference between DC inputs of both polarities (the null's plant)
+proc converter::null_residual {sessionName code} {
+    upvar #0 $sessionName session
+    variable null_dc_v
+    converter::set_offset session $code
+    set outputs {}
+    foreach sign {1 -1} {
+        converter::set_dc session [expr {$sign * $null_dc_v}]
+        lappend outputs [converter::iout_ua session]
+    }
+    return [expr {[lindex $outputs 0] - [lindex $outputs 1]}]
+}
+
+# production offset null: TEST low, 27 C, 1.8 V, after the gain trim
+# TEST bypasses the rectifier and the null compares the polarities, so
+# neither trim moves the other's figure.
+proc converter::null {sessionName} {
+    upvar 1 $sessionName session
+    variable trim_temp
+    variable trim_vdd
+    converter::condition session $trim_temp $trim_vdd
+    converter::set_test session 0
+    set ::converter::searching $session
+    set result [trim::null [list converter::null_residual ::converter::searching]]
+    set session $::converter::searching
+    lassign $result code residual
+    converter::set_offset session $code
     return $result
 }
 
@@ -188,6 +270,8 @@ proc converter::core_error {folder header netlist temp vdd} {
         lassign [converter::trim session] code residual
         dict set figures code $code
         dict set figures residual_ua [expr {abs($residual)}]
+        dict set figures step_max_ua [converter::trim_step session $code $residual]
+        puts stderr [format "trim point at code 16: %+.4f uA" [converter::residual_at session 16]]
 
         foreach {name sweep_code} [list err_max_ua $code err_untrimmed_ua 16] {
             converter::set_code session $sweep_code
@@ -222,14 +306,16 @@ proc converter::rms {folder header netlist temp vdd tones peak} {
     try {
         lassign [converter::trim session] code residual
         dict set figures code $code
+        lassign [converter::null session] offset_code offset_residual
+        dict set figures offset_code $offset_code
+        dict set figures offset_residual_ua $offset_residual
         converter::condition session $temp $vdd
         converter::set_test session 0
 
         set dc_rms [expr {$peak / sqrt(2.0 * [llength $tones])}]
         set outputs {}
         foreach sign {1 -1} {
-            set half [expr {$sign * $dc_rms / 2.0}]
-            spice::command session "alter vinp dc=[expr {0.5 + $half}]\nalter vinn dc=[expr {0.5 - $half}]"
+            converter::set_dc session [expr {$sign * $dc_rms}]
             lappend outputs [converter::iout_ua session]
         }
         lassign $outputs dc_positive dc_negative
@@ -254,8 +340,8 @@ proc converter::rms {folder header netlist temp vdd tones peak} {
         dict set figures dc_positive_ua $dc_positive
         dict set figures dc_negative_ua $dc_negative
         dict set figures err_pct [measure::rms_error $signal $dc_positive $dc_negative]
-        puts stderr [format "trim code %d, DC +: %.4f uA, DC -: %.4f uA, signal: %.4f uA" \
-            $code $dc_positive $dc_negative $signal]
+        puts stderr [format "trim code %d, offset code %+d, DC +: %.4f uA, DC -: %.4f uA, signal: %.4f uA" \
+            $code $offset_code $dc_positive $dc_negative $signal]
     } finally {
         spice::close_session session
     }

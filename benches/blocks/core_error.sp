@@ -1,18 +1,16 @@
-* core_error: core error after trim, TEST high, Iw 10 uA, Ix 1 to 15 uA
+core_error block bench, TEST high, Iw 10 uA, Ix 1 to 15 uA
 * ---------------------------------------------------------------------------
 * core_error.sp   Core error sweep after compensation null
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/core_bias.spice
-.include ../../spice/core_steer.spice
-.include ../../spice/core.spice
-.option num_threads=1
+.include spice/core_bias.spice
+.include spice/core_steer.spice
+.include spice/core.spice
 
 * supplies and logic
-vdd    VDD  0    1.8
-ven    EN   0    1.8
-vtest  TEST 0    1.8
+vdd    VDD  0    {vdd}
+ven    EN   0    {vdd}
+vtest  TEST 0    {vdd}
 
 * bias cell stand-ins
 ibn    ibcn 0    5u
@@ -33,19 +31,27 @@ vfl    vf   vl   0
 ec     vcs  0    vs   0    1
 vstep  vcs  vc   0.8
 
+* corner temperature, read back in the control block
+btemp  tcorner 0  v=temper
+
 xsteer VDD 0 TEST ix IXT bleed IWT b3 iw core_steer
 xcbias VDD 0 ibcn ibcp pc nc vs core_bias
 xcore  VDD 0 EN ibcn ibcp pc nc vs vc b3 iw bleed vl vf IOUT core
 
 .control
 set num_threads=1
+save all @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xcore.xq1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xq1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
-* corner of this run
-* The null is searched at 27 C and 1.8 V at the same process, then held.
-set tcorner = 27
-set vcorner = 1.8
+* corner of this run, restored after the null
+op
+let supply = v(VDD)
+let temperature = v(tcorner)
+set vcorner = "$&supply"
+set tcorner = "$&temperature"
 
 * null of IOUT - 22.5 uA at Ix = 15 uA
+* The null is searched at 27 C and 1.8 V at the corner's process, then held.
 option temp = 27
 alter vdd dc = 1.8
 alter ven dc = 1.8
@@ -81,7 +87,7 @@ set trim_span = "$&r035_ua $&r085_ua"
 set slope_span = "$&slope_min $&slope_max"
 
 * sweep at the corner
-alter vstep dc = $&vnull
+alter vstep dc = $vstep_null
 option temp = $tcorner
 alter vdd dc = $vcorner
 alter ven dc = $vcorner
@@ -93,10 +99,20 @@ let err = i(vio) - ix*ix/10e-6
 let err_ua = err*1e6
 print ix_ua err_ua
 let err_max_ua = vecmax(abs(err))*1e6
+
+* headroom at Ix = 15 uA, the last point
+let last = length(ix) - 1
+let copy_gate_v = v(xcore.xamp.g)[last]
+let m1_margin = @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds][last] - @m.xcore.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]
+let q1_margin = @m.xcore.xq1a.msky130_fd_pr__nfet_01v8_lvt[vds][last] - @m.xcore.xq1a.msky130_fd_pr__nfet_01v8_lvt[vdsat][last]
+let sat_margin_mv = min(m1_margin, q1_margin) * 1e3
+
 echo "vstep_null = $vstep_null"
 echo "iout_per_8mv_ua = $step_8mv"
 echo "slope_range_a_per_v = $slope_span"
 echo "resid_ua_at_step_0.35_0.85 = $trim_span"
 echo "err_max_ua = $&err_max_ua"
+echo "copy_gate_v = $&copy_gate_v"
+echo "sat_margin_mv = $&sat_margin_mv"
 .endc
 .end

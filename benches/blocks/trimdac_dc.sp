@@ -3,14 +3,11 @@ trimdac_dc block bench
 * trimdac_dc.sp   Trim DAC range, steps, settling and power-down
 * ---------------------------------------------------------------------------
 
-* corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
 .param step=4u
 
-.include ../../spice/bias.spice
-.include ../../spice/trimdac.spice
+.include spice/bias.spice
+.include spice/trimdac.spice
+.include spice/core_bias.spice
 
 * supplies, separate so that each cell's current shows
 VDDB   vddb   0      {vdd}
@@ -33,12 +30,14 @@ VT0    trim0  0      dc 0  pulse(0 {vdd} {step}    1n 1n {step-1n}    {2*step})
 XBIAS  vddb 0 ibias en gm rn rp cn cp ibdac bleed bias
 XDAC   vddt 0 en trim4 trim3 trim2 trim1 trim0 vs ibdac vc trimdac
 
+* the core's own bias on its outputs, for the level of vs at this corner
+VDDC   vddc   0      {vdd}
+XCB    vddc 0 cn cp pc nc vs_core core_bias
+
 * other bias outputs parked at their loads' levels
 VGM    gm     0      0.9
 VRN    rn     0      0.9
-VCN    cn     0      0.9
 VRP    rp     0      0.5
-VCP    cp     0      0.5
 VBL    bleed  0      0.9
 
 .control
@@ -48,6 +47,9 @@ let supply = v(vddt)
 set supply = $&supply
 let idd_dac_on = -i(vddt)
 print idd_dac_on
+let vs_level = v(vs_core)
+set vs_level = $&vs_level
+echo "vs_core_v = $vs_level"
 
 * code 0 against vs
 dc VVS 1.0 1.5 0.01
@@ -56,6 +58,7 @@ meas dc drop0       find drop        at=1.25
 meas dc vc0_vs110   find v(vc)       at=1.1
 meas dc vc0_vs140   find v(vc)       at=1.4
 meas dc idac0       find i(vddt)     at=1.25
+meas dc vc0_core    find v(vc)       at=$vs_level
 
 * code 31 against vs
 alter VT4 dc=$supply
@@ -68,6 +71,13 @@ let drop = v(vs) - v(vc)
 meas dc drop31      find drop        at=1.25
 meas dc vc31_vs110  find v(vc)       at=1.1
 meas dc vc31_vs140  find v(vc)       at=1.4
+meas dc vc31_core   find v(vc)       at=$vs_level
+
+* vc window at the core's vs, 0.1 V to VDD - 0.2 V
+let vc_min_v = min(dc1.vc0_core, vc31_core)
+let vc_top_margin_v = $supply - 0.2 - max(dc1.vc0_core, vc31_core)
+echo "vc_min_v = $&vc_min_v"
+echo "vc_top_margin_v = $&vc_top_margin_v"
 
 * tracking of vs at codes 31 and 0
 ac dec 20 1k 100meg

@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt issrim VDD VSS INP INN IOUT IBIAS EN TEST IXT IWT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ OFS5 OFS4 OFS3 OFS2 OFS1 OFS0
 
 * bias and references
 xbias    VDD VSS IBIAS EN ibgm ibrn ibrp ibcn ibcp ibdac bleed     bias
@@ -17,5 +18,8 @@ xlpf     VDD vl vf                                                lpf
 
 * compensation trim
 xtrimdac VDD VSS EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vs ibdac vc    trimdac
+
+* offset null
+xofsdac  VDD VSS ibgm OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 isp isn      offsetdac
 
 .ends issrim

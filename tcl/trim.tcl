@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# trim.tcl   binary search of the compensation trim code
+# trim.tcl   gain trim and offset null searches
 # ---------------------------------------------------------------------------
 
 namespace eval trim {
@@ -8,6 +8,13 @@ namespace eval trim {
     # output device and raises Iout at the trim point, so the residual rises
     # with the code.
     variable direction 1
+
+    # offset null: sign and magnitude, OFS5 the sign
+    variable offset_bits 5
+    # OFS5 high sinks the DAC current from isn, which raises ix for a positive
+    # input and lowers it for a negative one, so the difference between the
+    # two polarities rises with the signed code.
+    variable offset_direction 1
 }
 
 # search from the MSB down, then keep the better of the two bracketing codes
@@ -72,6 +79,87 @@ proc trim::levels {code vdd} {
     set levels {}
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         lappend levels [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
+    }
+    return $levels
+}
+
+# ---------------------------------------------------------------------------
+# offset null
+# ---------------------------------------------------------------------------
+
+# bisection over the signed codes, then the better of the two bracketing codes
+# plant: command prefix returning the residual (uA) for a signed code
+proc trim::null {plant {direction {}}} {
+    variable offset_bits
+    if {$direction eq {}} {
+        set direction $trim::offset_direction
+    }
+    if {$direction != 1 && $direction != -1} {
+        error "direction must be 1 or -1, not $direction"
+    }
+    set top [expr {(1 << $offset_bits) - 1}]
+    set residuals [dict create]
+
+    set low [expr {-$top}]
+    set high $top
+    set low_residual [trim::offset_residual $plant $low residuals]
+    set high_residual [trim::offset_residual $plant $high residuals]
+    foreach {code residual} [list $low $low_residual $high $high_residual] {
+        if {$residual == 0} {
+            return [list $code $residual]
+        }
+    }
+    if {$direction * $low_residual > 0 || $direction * $high_residual < 0} {
+        error [format "no sign change over codes %+d to %+d: they leave %+.4f and %+.4f uA" \
+            $low $high $low_residual $high_residual]
+    }
+
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) >> 1}]
+        set residual [trim::offset_residual $plant $middle residuals]
+        if {$direction * $residual < 0} {
+            set low $middle
+            set low_residual $residual
+        } else {
+            set high $middle
+            set high_residual $residual
+        }
+    }
+    if {abs($high_residual) < abs($low_residual)} {
+        return [list $high $high_residual]
+    }
+    return [list $low $low_residual]
+}
+
+proc trim::offset_residual {plant code cacheName} {
+    upvar 1 $cacheName cache
+    variable offset_bits
+    set top [expr {(1 << $offset_bits) - 1}]
+    if {$code < -$top || $code > $top} {
+        error "offset code $code outside -$top to +$top"
+    }
+    if {![dict exists $cache $code]} {
+        set value [{*}$plant $code]
+        if {![string is double -strict $value]} {
+            error "plant gave no number for offset code $code: '$value'"
+        }
+        dict set cache $code $value
+    }
+    return [dict get $cache $code]
+}
+
+# signed code to pin levels, OFS5 (sign) first
+# Zero is sent with the sign low.
+proc trim::offset_levels {code vdd} {
+    variable offset_bits
+    set top [expr {(1 << $offset_bits) - 1}]
+    if {![string is integer -strict $code] || $code < -$top || $code > $top} {
+        error "offset code '$code' outside -$top to +$top"
+    }
+    set levels [list [expr {$code > 0 ? $vdd : 0.0}]]
+    set magnitude [expr {abs($code)}]
+    for {set bit [expr {$offset_bits - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend levels [expr {(($magnitude >> $bit) & 1) ? $vdd : 0.0}]
     }
     return $levels
 }

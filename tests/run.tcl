@@ -122,6 +122,89 @@ check "code to pin levels, MSB first" {
 }
 
 # ---------------------------------------------------------------------------
+# offset null
+# ---------------------------------------------------------------------------
+
+check "null of a rising plant, known code" {
+    lassign [trim::null {rising 13.7 0.04}] code residual
+    expect_equal $code 14
+    expect_equal $residual 0.012 1e-9
+}
+check "null, upper bracket better" {
+    lassign [trim::null {rising -6.3 0.04} 1] code residual
+    expect_equal $code -6
+    expect_equal $residual 0.012 1e-9
+}
+check "null, lower bracket better" {
+    lassign [trim::null {rising -6.7 0.04} 1] code residual
+    expect_equal $code -7
+    expect_equal $residual -0.012 1e-9
+}
+check "null of a falling plant" {
+    lassign [trim::null {falling 4.6 0.04} -1] code residual
+    expect_equal $code 5
+}
+check "null of a plant that is zero at code 0" {
+    lassign [trim::null {rising 0 0.04}] code residual
+    expect_equal $code 0
+    expect_equal $residual 0.0
+}
+check "null at the end codes" {
+    lassign [trim::null {rising -30.8 0.04}] code residual
+    expect_equal $code -31
+    lassign [trim::null {rising 30.8 0.04}] code residual
+    expect_equal $code 31
+}
+check "null of every signed code, known answer" {
+    for {set target -31} {$target < 31} {incr target} {
+        lassign [trim::null [list rising [expr {$target + 0.2}] 0.04]] code residual
+        expect_equal $code $target
+    }
+}
+check "all-positive plant fails the null" {
+    expect_error {trim::null {constant 0.4}} {no sign change over codes -31 to \+31: they leave \+0\.4000 and \+0\.4000}
+}
+check "all-negative plant fails the null" {
+    expect_error {trim::null {constant -0.4}} {no sign change over codes -31 to \+31: they leave -0\.4000 and -0\.4000}
+}
+check "plant beyond the range on one side fails the null" {
+    expect_error {trim::null {rising 33 0.04}} {no sign change}
+}
+check "null plant without a number fails" {
+    expect_error {trim::null garbage} {no number for offset code}
+}
+proc log_plant {name code} {
+    return [spice::value [read_file [file join $::cases $name]] i(vout)]
+}
+check "null plant with a missing value fails" {
+    expect_error {trim::null {log_plant op_missing.log}} {no value}
+}
+check "null plant with a garbled value fails" {
+    expect_error {trim::null {log_plant op_garbled.log}} {garbled}
+}
+check "null with a wrong direction argument fails" {
+    expect_error {trim::null {rising 3 1} 0} {direction}
+}
+check "signed code to pin levels, sign first" {
+    foreach {code want} {
+        0   {0.0 0.0 0.0 0.0 0.0 0.0}
+        13  {1.8 0.0 1.8 1.8 0.0 1.8}
+        -13 {0.0 0.0 1.8 1.8 0.0 1.8}
+        31  {1.8 1.8 1.8 1.8 1.8 1.8}
+        -31 {0.0 1.8 1.8 1.8 1.8 1.8}
+    } {
+        if {[trim::offset_levels $code 1.8] ne $want} {
+            error "code $code gives [trim::offset_levels $code 1.8], want $want"
+        }
+    }
+}
+check "signed code outside the range fails" {
+    expect_error {trim::offset_levels 32 1.8} {outside}
+    expect_error {trim::offset_levels -32 1.8} {outside}
+    expect_error {trim::offset_levels 1.5 1.8} {outside}
+}
+
+# ---------------------------------------------------------------------------
 # ngspice output
 # ---------------------------------------------------------------------------
 
@@ -180,6 +263,35 @@ check "ngspice command error is reported" {
     set ::dac_session [spice::open_session [file join $::cases string_dac.sp]]
     try {
         expect_error {spice::command ::dac_session "alter vnone dc=1"} {failure}
+    } finally {
+        spice::close_session ::dac_session
+    }
+}
+
+# real ngspice plant: a signed current DAC into 1 kOhm, 10 mV a code, null at +13.7
+proc signed_residual {code} {
+    global dac_session
+    set commands {}
+    foreach level [trim::offset_levels $code 1.0] source {vs5 vm4 vm3 vm2 vm1 vm0} {
+        lappend commands "alter $source dc=$level"
+    }
+    lappend commands op "print v(out)"
+    return [expr {[spice::value [spice::command dac_session [join $commands "\n"]] v(out)] * 1000.0}]
+}
+check "ngspice plant returns its known signed code" {
+    set ::dac_session [spice::open_session [file join $::cases signed_dac.sp]]
+    try {
+        lassign [trim::null signed_residual] code residual
+        expect_equal $code 14
+        expect_equal $residual 3.0 1e-6
+    } finally {
+        spice::close_session ::dac_session
+    }
+}
+check "failed ngspice run stops the null" {
+    set ::dac_session [spice::open_session [file join $::cases broken.sp]]
+    try {
+        expect_error {trim::null signed_residual} {failure|ended}
     } finally {
         spice::close_session ::dac_session
     }

@@ -2,6 +2,7 @@ ix offset of gm and rect against DC of both polarities
 * ---------------------------------------------------------------------------
 * front_offset.sp   ix for DC inputs of +-176.8 mV, one mismatch sample
 * ---------------------------------------------------------------------------
+.include header.spice
 .include cells.spice
 
 * supply and bias
@@ -25,16 +26,15 @@ xrect   VDD 0 isp isn ibrn ibrp ix rect
 * core input node
 vix     ix      0    1.3
 
-.control
-set num_threads=1
-op
-let ix_positive = i(vix)
-alter vinp dc = 0.411612
-alter vinn dc = 0.588388
-op
-let ix_negative = i(vix)
-let ix_positive = op1.ix_positive
-echo "ix_positive = $&ix_positive"
-echo "ix_negative = $&ix_negative"
-.endc
+* offset DAC at code 0
+* It is placed last, so that the other devices draw the same mismatch as
+* before it was added.
+vofs5   OFS5    0    0
+vofs4   OFS4    0    0
+vofs3   OFS3    0    0
+vofs2   OFS2    0    0
+vofs1   OFS1    0    0
+vofs0   OFS0    0    0
+xofsdac VDD 0 ibgm OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 isp isn offsetdac
+
 .end

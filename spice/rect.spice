@@ -31,8 +31,8 @@ XMC1   isp    vcn    m1d    VSS  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  ad=5
 XMC2   isn    vcn    m2d    VSS  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  ad=5.8    as=5.8    pd=40.58  ps=40.58  $ cascode
 
 * node capacitor with its lead zero
-XRZ    isn    nz     VSS         sky130_fd_pr__res_high_po   w=1     l=11   $ zero near 20 MHz
-XCZ    nz     VSS                sky130_fd_pr__cap_mim_m3_1  w=30    l=30   $ 1.8 pF, dominant pole of the loop
+XRZ    isn    nz     VSS         sky130_fd_pr__res_high_po   w=1     l=13.2 $ zero near 20 MHz
+XCZ    nz     VSS                sky130_fd_pr__cap_mim_m3_1  w=30    l=25   $ 1.5 pF, dominant pole, the least with 45 degrees at ff hot
 
 * wire estimates
 CWP    isp    VSS    20f         $ wire estimate

@@ -9,6 +9,9 @@ BUILD  ?= build
 
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
+NETGEN  ?= netgen
+MAGIC   ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim trim unit signoff test layout model offset plots clean
@@ -32,12 +35,30 @@ signoff:
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: unit signoff
+test: unit layout signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# drawn core: GDS, full-rule DRC, LVS against the schematic, capacitance
+# Magic crashes with no HOME at all, so one is given where it is unset.
+layout: export HOME ?= $(CURDIR)/$(LAYOUT)
 layout:
-	@echo "make layout: the drawn core is not built yet (listed in signoff/pending)"; exit 1
+	@test -n "$(PDK_ROOT)" || { echo "make layout: PDK_ROOT is not set"; exit 1; }
+	@mkdir -p $(LAYOUT)
+	$(MAGIC) layout/core.tcl
+	$(MAGIC) layout/drc.tcl
+	$(MAGIC) layout/extract.tcl
+	@# netgen reads no inline comments, and Magic names a resistor of the kit's
+	@# 1.41 um width after the width
+	sed -e 's/[[:space:]]\$$ .*//' \
+		-e 's/sky130_fd_pr__res_high_po \( *\)w=1\.41 /sky130_fd_pr__res_high_po_1p41 \1/' \
+		spice/core.spice > $(LAYOUT)/core_schematic.spice
+	$(NETGEN) -batch lvs "$(LAYOUT)/core_lvs.spice core" "$(LAYOUT)/core_schematic.spice core" \
+		layout/lvs.tcl $(LAYOUT)/lvs.txt > $(LAYOUT)/netgen.log
+	@grep -q "Final result: Circuits match uniquely" $(LAYOUT)/lvs.txt \
+		&& ! grep -q "Property errors were found" $(LAYOUT)/lvs.txt \
+		|| { echo "make layout: LVS fails, see $(LAYOUT)/lvs.txt"; exit 1; }
+	@echo "make layout: DRC and LVS clean; $(LAYOUT)/core.gds, $(LAYOUT)/core_pex.spice"
 
 model:
 	@echo "make model: the real-number model is not built yet (listed in signoff/pending)"; exit 1
@@ -45,10 +66,17 @@ model:
 clean:
 	rm -rf $(BUILD)
 
-# ix offset spread of gm and rect over 20 mismatch samples, typical corner
+# ix offset of gm and rect over 20 mismatch samples at the typical corner, before
+# and after the null; RUN=contributors varies one group of devices at a time
 offset:
-	$(TCLSH) tcl/offset.tcl 20 $(BUILD)/offset
+	$(TCLSH) tcl/offset.tcl $(or $(RUN),null) 20 $(BUILD)/offset/$(or $(RUN),null)
 
 # datasheet plots from the last sign-off run (needs gnuplot)
 plots:
 	$(TCLSH) tcl/plots.tcl
+
+# block benches once at the four corner crossings, tabled in doc/crossings.rst
+.PHONY: crossings
+crossings:
+	@test -n "$(PDK_ROOT)" || { echo "make crossings: PDK_ROOT is not set"; exit 1; }
+	SIGNOFF="$(SIGNOFF)" $(TCLSH) tcl/crossings.tcl

@@ -3,12 +3,7 @@ bias_dc block bench
 * bias_dc.sp   Bias cell currents, compliance and power-down
 * ---------------------------------------------------------------------------
 
-* corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-
-.include ../../spice/bias.spice
+.include spice/bias.spice
 
 * supplies, and the reference gated by EN
 VDD    vdd    0      {vdd}
@@ -57,6 +52,11 @@ meas dc dac_020  find i(vdac) at=0.2
 meas dc dac_nom  find i(vdac) at=0.3
 meas dc dac_min  min  i(vdac) from=0.25 to=$sink_top
 meas dc dac_max  max  i(vdac) from=0.25 to=$sink_top
+let gm_spread = max(gm_max - gm_nom, gm_nom - gm_min) / gm_nom
+let rn_spread = max(rn_max - rn_nom, rn_nom - rn_min) / rn_nom
+let cn_spread = max(cn_max - cn_nom, cn_nom - cn_min) / cn_nom
+let sink_spread_pct = max(max(gm_spread, rn_spread), cn_spread) * 100
+echo "sink_spread_pct = $&sink_spread_pct"
 
 * sources, 0.3 V to VDD - 0.3 V
 dc VSRC 0 1.9 0.01
@@ -66,12 +66,20 @@ meas dc rp_max   max  i(vrp)  from=0.3 to=$sink_top
 meas dc cp_nom   find i(vcp)  at=0.5
 meas dc cp_min   min  i(vcp)  from=0.3 to=$sink_top
 meas dc cp_max   max  i(vcp)  from=0.3 to=$sink_top
+let rp_spread = max(rp_max - rp_nom, rp_nom - rp_min) / rp_nom
+let cp_spread = max(cp_max - cp_nom, cp_nom - cp_min) / cp_nom
+let source_spread_pct = max(rp_spread, cp_spread) * 100
+echo "source_spread_pct = $&source_spread_pct"
 
 * bleed, 0.3 V to VDD - 0.4 V
 dc VBLD 0 1.9 0.01
 meas dc bl_nom   find i(vbl)  at=0.8
 meas dc bl_min   min  i(vbl)  from=0.3 to=$bleed_top
 meas dc bl_max   max  i(vbl)  from=0.3 to=$bleed_top
+let bleed_min_na = bl_min * 1e9
+let bleed_max_na = bl_max * 1e9
+echo "bleed_min_na = $&bleed_min_na"
+echo "bleed_max_na = $&bleed_max_na"
 
 * enabled operating point
 op
@@ -90,6 +98,8 @@ op
 let idd_pd = -i(vdd)
 let ileak_out = i(vgm) + i(vrn) + i(vcn) + i(vdac) + i(vrp) + i(vcp) + i(vbl)
 print idd_pd ileak_out
+let ipd_ua = abs(idd_pd) * 1e6
+echo "ipd_ua = $&ipd_ua"
 
 * wake-up after EN rises at 1 us
 tran 5n 21u

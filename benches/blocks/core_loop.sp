@@ -1,21 +1,15 @@
-* core_loop: averaging loop with TEST low, DC and rectified-sine Ix
+core_loop block bench, averaging loop with TEST low, DC and rectified-sine Ix
 * ---------------------------------------------------------------------------
 * core_loop.sp   Loop settling on DC and full-wave rectified Ix
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/core_bias.spice
-.include ../../spice/core_steer.spice
-.include ../../spice/core.spice
-.option num_threads=1
-
-* corner of this run
-.param vsup = 1.8
-.temp 27
+.include spice/core_bias.spice
+.include spice/core_steer.spice
+.include spice/core.spice
 
 * supplies and logic
-vdd    VDD  0    {vsup}
-ven    EN   0    {vsup}
+vdd    VDD  0    {vdd}
+ven    EN   0    {vdd}
 vtest  TEST 0    0
 
 * bias cell stand-ins
@@ -45,7 +39,7 @@ xcbias VDD 0 ibcn ibcp pc nc vs core_bias
 xcore  VDD 0 EN ibcn ibcp pc nc vs vc b3 iw bleed vl vf IOUT core
 
 * start near the answer to keep the run short
-.ic v(vf)={vsup-0.141}
+.ic v(vf)={vdd-0.141}
 .save i(vio) @m.xcore.xnwa.msky130_fd_pr__nfet_01v8_lvt[id] @m.xcore.xnwb.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control

@@ -1,16 +1,14 @@
-* core_pd: power-down current and states with EN low
+core_pd block bench, power-down current and states with EN low
 * ---------------------------------------------------------------------------
 * core_pd.sp   Core supply current and node states with EN low
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/core_bias.spice
-.include ../../spice/core_steer.spice
-.include ../../spice/core.spice
-.option num_threads=1
+.include spice/core_bias.spice
+.include spice/core_steer.spice
+.include spice/core.spice
 
 * supplies and logic
-vdd    VDD  0    1.8
+vdd    VDD  0    {vdd}
 ven    EN   0    0
 vtest  TEST 0    0
 
@@ -37,10 +35,9 @@ xcore  VDD 0 EN ibcn ibcp pc nc vs vc b3 iw bleed vl vf IOUT core
 
 .control
 set num_threads=1
-set tcorner = 27
-set vcorner = 1.8
-option temp = $tcorner
-alter vdd dc = $vcorner
+op
+let supply = v(VDD)
+set vcorner = "$&supply"
 tran 100n 200u
 meas tran idd avg i(vdd) from=150u to=200u
 meas tran iout avg i(vio) from=150u to=200u

@@ -1,13 +1,9 @@
+gm_dc block bench
 * ---------------------------------------------------------------------------
 * gm_dc.sp   Transconductance, compression and drain currents
 * ---------------------------------------------------------------------------
 
-* corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-
-.include ../../spice/gm.spice
+.include spice/gm.spice
 
 VDD    vdd   0     {vdd}
 
@@ -29,6 +25,8 @@ X1     vdd 0 inp inn ibgm isp isn gm
 .control
 set num_threads=1
 save i(visp) i(visn) vdd x1.src_p x1.src_n x1.gate_p
++ @m.x1.xtp.msky130_fd_pr__pfet_01v8[vds] @m.x1.xtp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.x1.xtn.msky130_fd_pr__pfet_01v8[vds] @m.x1.xtn.msky130_fd_pr__pfet_01v8[vdsat]
 
 * headroom at zero input
 op
@@ -44,11 +42,15 @@ let di = i(visp) - i(visn)
 let gm_uav = (di[51] - di[49]) / 0.01 * 1e6
 let comp_pos_pct = (1 - di[100] / (gm_uav * 1e-6 * 0.25)) * 100
 let comp_neg_pct = (1 - di[0] / (gm_uav * 1e-6 * -0.25)) * 100
-print gm_uav comp_pos_pct comp_neg_pct
+let comp_pct = max(abs(comp_pos_pct), abs(comp_neg_pct))
+print gm_uav comp_pos_pct comp_neg_pct comp_pct
 
 * tail headroom over the sweep
 let tail_vsd_min = vecmin(v(vdd) - v(x1.src_p))
-print tail_vsd_min
+let margin_p = @m.x1.xtp.msky130_fd_pr__pfet_01v8[vds] - @m.x1.xtp.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_n = @m.x1.xtn.msky130_fd_pr__pfet_01v8[vds] - @m.x1.xtn.msky130_fd_pr__pfet_01v8[vdsat]
+let tail_margin_mv = min(vecmin(margin_p), vecmin(margin_n)) * 1e3
+print tail_vsd_min tail_margin_mv
 .endc
 
 .end

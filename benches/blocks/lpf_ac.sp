@@ -3,12 +3,7 @@ lpf_ac block bench
 * lpf_ac.sp   Filter pole, resistance and capacitance
 * ---------------------------------------------------------------------------
 
-* corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-
-.include ../../spice/lpf.spice
+.include spice/lpf.spice
 
 VDD    vdd   0     {vdd}
 
@@ -38,6 +33,8 @@ print v(vf1)-v(vl1)
 ac dec 50 10 1meg
 meas ac f_pole_hz  when vdb(vf1)=-3.0103 fall=1
 meas ac att_70k_db find vdb(vf1) at=70k
+let ripple_att_db = -att_70k_db
+echo "ripple_att_db = $&ripple_att_db"
 let y_vf = imag(i(vf3))
 meas ac y_100k     find y_vf at=100k
 let c_pf = -y_100k / (2 * pi * 100k) * 1e12

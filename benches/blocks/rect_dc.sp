@@ -1,15 +1,12 @@
+rect_dc block bench
 * ---------------------------------------------------------------------------
 * rect_dc.sp   Rectifier transfer, offset and half-wave gains
 * ---------------------------------------------------------------------------
 
-* corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
 .param vix=1.35
 * the core input node sits at 1.37 V at ss cold
 
-.include ../../spice/rect.spice
+.include spice/rect.spice
 
 VDD    vdd   0     {vdd}
 
@@ -61,6 +58,10 @@ let odd_7_pct = (ix_p7 - ix_n7) / (ix_p7 + ix_n7) * 100
 let gain_err_pct = ((ix_p7 + ix_n7) / 2 / 7.0711u - 1) * 100
 let err_15_pct = ((ix_p15 + ix_n15) / 2 / 15u - 1) * 100
 print gain_p gain_n gain_diff_pct offset_na odd_7_na odd_7_pct gain_err_pct err_15_pct
+let offset_abs_na = abs(offset_na)
+let gain_diff_abs_pct = abs(gain_diff_pct)
+echo "offset_abs_na = $&offset_abs_na"
+echo "gain_diff_abs_pct = $&gain_diff_abs_pct"
 
 * node excursion
 let dv = v(isn) - v(isp)

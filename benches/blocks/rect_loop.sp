@@ -1,15 +1,12 @@
+rect_loop block bench
 * ---------------------------------------------------------------------------
 * rect_loop.sp   Rectifier amplifier loop gain, broken at its input
 * ---------------------------------------------------------------------------
 
-* corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
 .param vix=1.35
 * the core input node sits at 1.37 V at ss cold
 
-.include ../../spice/rect.spice
+.include spice/rect.spice
 
 VDD    vdd   0     {vdd}
 

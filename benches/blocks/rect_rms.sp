@@ -1,16 +1,13 @@
+rect_rms block bench
 * ---------------------------------------------------------------------------
 * rect_rms.sp   gm and rect together, 500 kHz sine against DC
 * ---------------------------------------------------------------------------
 
-* corner
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
 .param vix=1.35
 * the core input node sits at 1.37 V at ss cold
 
-.include ../../spice/gm.spice
-.include ../../spice/rect.spice
+.include spice/gm.spice
+.include spice/rect.spice
 
 VDD    vdd   0     {vdd}
 

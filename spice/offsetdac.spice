@@ -11,13 +11,40 @@ XFC    feed   feed   fd     VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0
 XFN    fd     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=72    l=6    nf=48 ad=20.88 as=20.88 pd=171.8 ps=171.8 $ 48 unit fingers
 
 * binary sinks, about 20 nA a unit
-* Each bit is a fingered copy of the unit, because narrow devices do not scale
-* with width, and one draw on the whole area has the area's own spread.
+* Each bit is made of repeated units, because narrow devices do not scale with
+* width and each unit draws its own mismatch; ngspice's fingered form (nf) of
+* these narrow units left the model's valid range at -20 C.
 XU0    u0     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58   $ one unit, weak inversion
-XU1    u1     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=3     l=6    nf=2  ad=0.87   as=0.87   pd=7.16   ps=7.16   $ two units
-XU2    u2     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=6     l=6    nf=4  ad=1.74   as=1.74   pd=14.32  ps=14.32  $ four units
-XU3    u3     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=12    l=6    nf=8  ad=3.48   as=3.48   pd=28.64  ps=28.64  $ eight units
-XU4    u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=24    l=6    nf=16 ad=6.96   as=6.96   pd=57.28  ps=57.28  $ sixteen units
+XU1a   u1     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 1
+XU1b   u1     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 1
+XU2a   u2     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 2
+XU2b   u2     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 2
+XU2c   u2     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 2
+XU2d   u2     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 2
+XU3a   u3     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 3
+XU3b   u3     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 3
+XU3c   u3     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 3
+XU3d   u3     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 3
+XU3e   u3     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 3
+XU3f   u3     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 3
+XU3g   u3     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 3
+XU3h   u3     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 3
+XU4a   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4b   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4c   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4d   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4e   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4f   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4g   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4h   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4i   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4j   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4k   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4l   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4m   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4n   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4o   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
+XU4p   u4     fd     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5   l=6    ad=0.435  as=0.435  pd=3.58   ps=3.58   $ unit of bit 4
 
 * bit switches and cascode
 * The cascode hides the sinks' drains, so the rect input nodes see only the

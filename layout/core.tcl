@@ -11,9 +11,9 @@
 # capacitor its top plate in d and its bottom plate in s.
 #   name   type   d      g      s      b      w       l       nf   row
 set devices {
-    xk1a   nlvt   s1d    vc     VSS    VSS    36      0.5     4    nmos
-    xkr    nlvt   srd    vc     VSS    VSS    36      0.5     4    nmos
-    xk1b   nlvt   s1d    vc     VSS    VSS    36      0.5     4    nmos
+    xk1a   nlvt   s1d    vc     VSS    VSS    28      0.5     4    nmos
+    xkr    nlvt   srd    vc     VSS    VSS    28      0.5     4    nmos
+    xk1b   nlvt   s1d    vc     VSS    VSS    28      0.5     4    nmos
     xnwa   nlvt   nw     iw     VSS    VSS    20      16      1    nmos
     xnaa   nlvt   na     iw     VSS    VSS    20      16      1    nmos
     xnpa   nlvt   np     iw     VSS    VSS    20      16      1    nmos
@@ -38,7 +38,7 @@ set devices {
     xfol   nlvt   VDD    pr     pg     pg     10      0.5     1    loop
     xcc    mim    g      -      VDD    -      30      30      1    output
     xpra   pfet   mr     pg     VDD    VDD    80      1       5    mirror
-    xpoa   pfet   mo     pg     VDD    VDD    84.64   1       4    mirror
+    xpoa   pfet   mo     pg     VDD    VDD    85.45   1       5    mirror
     xpwa   pfet   mw     pw     VDD    VDD    160     2       10   mirror
     xpia   pfet   mi     pw     VDD    VDD    160     2       10   mirror
     xpib   pfet   mi     pw     VDD    VDD    160     2       10   mirror
@@ -47,9 +47,9 @@ set devices {
     xpie   pfet   mi     pw     VDD    VDD    14      2       1    mirror
     xpa    pfet   s1     pw     VDD    VDD    28      2       2    mirror
     xprc   pfet   pr     pc     mr     VDD    40      0.5     4    output
-    xpoc   pfet   b3     pc     mo     VDD    40      0.5     4    output
+    xpoc   pfet   b3     pc     mo     VDD    42.72   0.5     4    output
     xpwc   pfet   pw     pc     mw     VDD    20      1       2    output
-    xpid   pfet   b3     pc     mi     VDD    30      1       3    output
+    xpid   pfet   b3     pc     mi     VDD    30.84   1       3    output
     xtop1  pfet   x1     ibcn   VDD    VDD    10      4       1    output
     xtop2  pfet   x2     ibcn   VDD    VDD    10      4       1    output
     xcas1  pfet   y1     pc     x1     VDD    20      0.5     2    output

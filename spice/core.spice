@@ -10,28 +10,28 @@
 
 * tail and input pair
 xtail  t     nb    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=3.2   l=2    ad=0.928  as=0.928  pd=6.98   ps=6.98   $ 8 uA, most of each top current
-xinp   x1    vf    t     VSS   sky130_fd_pr__nfet_01v8_lvt w=40    l=2    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ large area for flicker noise
-xinn   x2    fb    t     VSS   sky130_fd_pr__nfet_01v8_lvt w=40    l=2    ad=11.6   as=11.6   pd=80.58  ps=80.58  $ large area for flicker noise
+xinp   x1    vf    t     VSS   sky130_fd_pr__nfet_01v8_lvt w=40    l=2    ad=11.6   as=11.6   pd=80.58  ps=80.58 nf=4 $ large area for flicker noise
+xinn   x2    fb    t     VSS   sky130_fd_pr__nfet_01v8_lvt w=40    l=2    ad=11.6   as=11.6   pd=80.58  ps=80.58 nf=4 $ large area for flicker noise
 
 * folded cascode
 xtop1  x1    pb    VDD   VDD   sky130_fd_pr__pfet_01v8     w=10     l=4     ad=2.9    as=2.9    pd=20.58  ps=20.58   $ 5 uA copy
 xtop2  x2    pb    VDD   VDD   sky130_fd_pr__pfet_01v8     w=10     l=4     ad=2.9    as=2.9    pd=20.58  ps=20.58   $ 5 uA copy
-xcas1  y1    pc    x1    VDD   sky130_fd_pr__pfet_01v8     w=20    l=0.5  ad=5.8    as=5.8    pd=40.58  ps=40.58  $ low VSG keeps the tops saturated
-xcas2  g     pc    x2    VDD   sky130_fd_pr__pfet_01v8     w=20    l=0.5  ad=5.8    as=5.8    pd=40.58  ps=40.58  $ low VSG keeps the tops saturated
+xcas1  y1    pc    x1    VDD   sky130_fd_pr__pfet_01v8     w=20    l=0.5  ad=5.8    as=5.8    pd=40.58  ps=40.58 nf=2 $ low VSG keeps the tops saturated
+xcas2  g     pc    x2    VDD   sky130_fd_pr__pfet_01v8     w=20    l=0.5  ad=5.8    as=5.8    pd=40.58  ps=40.58 nf=2 $ low VSG keeps the tops saturated
 xmir1  y1    y1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1 uA fold, small for a fast mirror pole
 xmir2  g     y1    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1 uA fold, small for a fast mirror pole
 
 * IOUT copy
 xrs1   VDD   rs1   VSS   sky130_fd_pr__res_high_po         w=1.41  l=27.8       $ matched to RL
 xrs2   rs1   vso   VSS   sky130_fd_pr__res_high_po         w=1.41  l=27.8       $ matched to RL
-xcom   ko    g     vso   vso   sky130_fd_pr__pfet_01v8     w=400   l=0.25 ad=116    as=116    pd=800.6  ps=800.6  $ wide, holds g above 0.1 V at 22.5 uA when cold
-xcoc   IOUT  VSS   ko    VDD   sky130_fd_pr__pfet_01v8     w=400   l=0.5  ad=116    as=116    pd=800.6  ps=800.6  $ gate at VSS, wide for compliance
+xcom   ko    g     vso   vso   sky130_fd_pr__pfet_01v8     w=400   l=0.25 ad=116    as=116    pd=800.6  ps=800.6 nf=25 $ wide, holds g above 0.1 V at 22.5 uA when cold
+xcoc   IOUT  VSS   ko    VDD   sky130_fd_pr__pfet_01v8     w=400   l=0.5  ad=116    as=116    pd=800.6  ps=800.6 nf=25 $ gate at VSS, wide for compliance
 
 * Iw return copy
 xrr1   VDD   rr1   VSS   sky130_fd_pr__res_high_po         w=1.41  l=27.8       $ matched to RL
 xrr2   rr1   vsr   VSS   sky130_fd_pr__res_high_po         w=1.41  l=27.8       $ matched to RL
-xcrm   kr    g     vsr   vsr   sky130_fd_pr__pfet_01v8     w=400   l=0.25 ad=116    as=116    pd=800.6  ps=800.6  $ matches the IOUT copy
-xcrc   ret   VSS   kr    VDD   sky130_fd_pr__pfet_01v8     w=400   l=0.5  ad=116    as=116    pd=800.6  ps=800.6  $ matches the IOUT copy
+xcrm   kr    g     vsr   vsr   sky130_fd_pr__pfet_01v8     w=400   l=0.25 ad=116    as=116    pd=800.6  ps=800.6 nf=25 $ matches the IOUT copy
+xcrc   ret   VSS   kr    VDD   sky130_fd_pr__pfet_01v8     w=400   l=0.5  ad=116    as=116    pd=800.6  ps=800.6 nf=25 $ matches the IOUT copy
 
 * compensation
 xcc    g     VDD   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, sets the crossover near 5 MHz
@@ -87,9 +87,9 @@ xqr    pr    vs    sr    sr    sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.3
 * The trimmed devices degenerate M1 and its replica alike. Their drop
 * takes from VGS1 what the loop gains at high Ix, and vc follows vs
 * so that the overdrive tracks the lvt threshold.
-xk1a   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=36     l=0.5   ad=10.44  as=10.44  pd=72.58  ps=72.58   $ about 190 ohm at 0.2 V overdrive
-xk1b   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=36     l=0.5   ad=10.44  as=10.44  pd=72.58  ps=72.58   $ about 190 ohm at 0.2 V overdrive
-xkr    srd   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=36     l=0.5   ad=10.44  as=10.44  pd=72.58  ps=72.58   $ about 190 ohm at 0.2 V overdrive
+xk1a   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=28     l=0.5   ad=8.12   as=8.12   pd=56.58  ps=56.58 nf=4 $ narrow, so its gate runs well above threshold where it drifts less
+xk1b   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=28     l=0.5   ad=8.12   as=8.12   pd=56.58  ps=56.58 nf=4 $ narrow, so its gate runs well above threshold where it drifts less
+xkr    srd   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=28     l=0.5   ad=8.12   as=8.12   pd=56.58  ps=56.58 nf=4 $ narrow, so its gate runs well above threshold where it drifts less
 
 * ---------------------------------------------------------------------------
 * loop currents
@@ -100,10 +100,10 @@ xkr    srd   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=36     l=0.5   ad=1
 * correction does not drift with temperature, unlike the trimmed drop.
 xfol   VDD   pr    pg    pg    sky130_fd_pr__nfet_01v8_lvt w=10    l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ level shift, lifts pr above the replica cascode
 xfos   pg    ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=4      l=2     ad=1.16   as=1.16   pd=8.58   ps=8.58       $ 10 uA follower bias, keeps the copy gate pole near 10 MHz
-xpra   mr    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80     l=1     ad=23.2   as=23.2   pd=160.58 ps=160.58  $ mirror unit, W/L 80 for a low VSG
-xprc   pr    pc    mr    VDD   sky130_fd_pr__pfet_01v8     w=40    l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58  $ wide cascode for headroom at b3
-xpoa   mo    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=84.64  l=1     ad=24.5456 as=24.5456 pd=169.86 ps=169.86  $ mirror unit and 5.8 percent
-xpoc   b3    pc    mo    VDD   sky130_fd_pr__pfet_01v8     w=40    l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58  $ wide cascode for headroom at b3
+xpra   mr    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80     l=1     ad=23.2   as=23.2   pd=160.58 ps=160.58 nf=5 $ mirror unit, W/L 80 for a low VSG
+xprc   pr    pc    mr    VDD   sky130_fd_pr__pfet_01v8     w=40    l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58 nf=4 $ wide cascode for headroom at b3
+xpoa   mo    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=85.45  l=1     ad=24.78  as=24.78  pd=171.48 ps=171.48 nf=5 $ mirror unit and 6.8 percent, in five fingers as the unit
+xpoc   b3    pc    mo    VDD   sky130_fd_pr__pfet_01v8     w=42.72 l=0.5  ad=12.39  as=12.39  pd=86.02  ps=86.02 nf=4 $ xprc scaled as the copy, for equal VSD on the mirror pair
 
 * Iw diode and sinks
 xnwc   iw    nc    nw    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ cascode, equal VDS on the mains
@@ -119,19 +119,19 @@ xnpc   pw    nc    np    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9
 * Iw for M2 and Iw/2 into b3
 * The extra device adds 8.8 percent of Iw/2, which raises Iout by
 * about 0.044 Ix and levels the residual across the range.
-xpwa   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58  $ mirror unit, W/L 80 for a low VSG
-xpwb   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58  $ mirror unit, W/L 80 for a low VSG
-xpwc   pw    pc    mw    VDD   sky130_fd_pr__pfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58  $ cascode
-xpia   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58  $ mirror unit, W/L 80 for a low VSG
-xpib   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58  $ mirror unit, W/L 80 for a low VSG
-xpic   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58  $ mirror unit, W/L 80 for a low VSG
+xpwa   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58 nf=10 $ mirror unit, W/L 80 for a low VSG
+xpwb   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58 nf=10 $ mirror unit, W/L 80 for a low VSG
+xpwc   pw    pc    mw    VDD   sky130_fd_pr__pfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58 nf=2 $ cascode
+xpia   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58 nf=10 $ mirror unit, W/L 80 for a low VSG
+xpib   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58 nf=10 $ mirror unit, W/L 80 for a low VSG
+xpic   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58 nf=10 $ mirror unit, W/L 80 for a low VSG
 xpie   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=14     l=2     ad=4.06   as=4.06   pd=28.58  ps=28.58   $ 8.8 percent of Iw/2
-xpid   b3    pc    mi    VDD   sky130_fd_pr__pfet_01v8     w=30    l=1    ad=8.7    as=8.7    pd=60.58  ps=60.58  $ wide cascode for headroom at b3
+xpid   b3    pc    mi    VDD   sky130_fd_pr__pfet_01v8     w=30.84 l=1    ad=8.94   as=8.94   pd=62.26  ps=62.26 nf=3 $ xpwc scaled by 15.42/10 uA, for equal VSD on the Iw mirrors
 
 * low-Ix correction
 * Moderate inversion leaves Iout about 0.9 uA high at low Ix. A fixed
 * 8.8 percent of Iw is sourced into s1, so RL carries that much less.
-xpa    s1    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=28     l=2     ad=8.12   as=8.12   pd=56.58  ps=56.58   $ 0.88 uA at Iw of 10 uA
+xpa    s1    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=28     l=2     ad=8.12   as=8.12   pd=56.58  ps=56.58 nf=2 $ 0.88 uA at Iw of 10 uA
 
 * ---------------------------------------------------------------------------
 * load and output

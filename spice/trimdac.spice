@@ -37,44 +37,44 @@ XIEN   en_b  EN    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29  a
 
 * follower from vs
 XEN    drain en_b  VDD   VDD  sky130_fd_pr__pfet_01v8     w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ a few mV drop at 2.5 uA
-XF     drain vs    t32   t32  sky130_fd_pr__nfet_01v8_lvt w=4   l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58  $ own p-well, body on source, moderate inversion for its temperature slope
+XF     drain vs    t32   t32  sky130_fd_pr__nfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 $ own p-well, body on source, moderate inversion for its temperature slope
 
 * string, code k at tap tk
 * The units taper so that every code moves Iout at the trim point by about
 * 0.11 uA at tt. The degeneration's effect is hyperbolic in its gate voltage,
 * so equal units gave steps from 0.05 uA at the top to over 1 uA at the bottom.
-XU31  t32   t31   VSS  sky130_fd_pr__res_high_po w=1 l=1.95   $ 1.01 kOhm
-XU30  t31   t30   VSS  sky130_fd_pr__res_high_po w=1 l=13.92  $ 4.90 kOhm
-XU29  t30   t29   VSS  sky130_fd_pr__res_high_po w=1 l=12.48  $ 4.43 kOhm
-XU28  t29   t28   VSS  sky130_fd_pr__res_high_po w=1 l=11.24  $ 4.03 kOhm
-XU27  t28   t27   VSS  sky130_fd_pr__res_high_po w=1 l=10.18  $ 3.69 kOhm
-XU26  t27   t26   VSS  sky130_fd_pr__res_high_po w=1 l=9.26   $ 3.39 kOhm
-XU25  t26   t25   VSS  sky130_fd_pr__res_high_po w=1 l=8.46   $ 3.13 kOhm
-XU24  t25   t24   VSS  sky130_fd_pr__res_high_po w=1 l=7.76   $ 2.90 kOhm
-XU23  t24   t23   VSS  sky130_fd_pr__res_high_po w=1 l=7.13   $ 2.70 kOhm
-XU22  t23   t22   VSS  sky130_fd_pr__res_high_po w=1 l=6.59   $ 2.52 kOhm
-XU21  t22   t21   VSS  sky130_fd_pr__res_high_po w=1 l=6.10   $ 2.36 kOhm
-XU20  t21   t20   VSS  sky130_fd_pr__res_high_po w=1 l=5.66   $ 2.22 kOhm
-XU19  t20   t19   VSS  sky130_fd_pr__res_high_po w=1 l=5.27   $ 2.09 kOhm
-XU18  t19   t18   VSS  sky130_fd_pr__res_high_po w=1 l=4.91   $ 1.97 kOhm
-XU17  t18   t17   VSS  sky130_fd_pr__res_high_po w=1 l=4.59   $ 1.87 kOhm
-XU16  t17   t16   VSS  sky130_fd_pr__res_high_po w=1 l=4.30   $ 1.78 kOhm
-XU15  t16   t15   VSS  sky130_fd_pr__res_high_po w=1 l=4.03   $ 1.69 kOhm
-XU14  t15   t14   VSS  sky130_fd_pr__res_high_po w=1 l=3.79   $ 1.61 kOhm
-XU13  t14   t13   VSS  sky130_fd_pr__res_high_po w=1 l=3.56   $ 1.54 kOhm
-XU12  t13   t12   VSS  sky130_fd_pr__res_high_po w=1 l=3.35   $ 1.47 kOhm
-XU11  t12   t11   VSS  sky130_fd_pr__res_high_po w=1 l=3.17   $ 1.41 kOhm
-XU10  t11   t10   VSS  sky130_fd_pr__res_high_po w=1 l=2.99   $ 1.35 kOhm
-XU9   t10   t9    VSS  sky130_fd_pr__res_high_po w=1 l=2.82   $ 1.30 kOhm
-XU8   t9    t8    VSS  sky130_fd_pr__res_high_po w=1 l=2.68   $ 1.25 kOhm
-XU7   t8    t7    VSS  sky130_fd_pr__res_high_po w=1 l=2.53   $ 1.20 kOhm
-XU6   t7    t6    VSS  sky130_fd_pr__res_high_po w=1 l=2.41   $ 1.16 kOhm
-XU5   t6    t5    VSS  sky130_fd_pr__res_high_po w=1 l=2.27   $ 1.12 kOhm
-XU4   t5    t4    VSS  sky130_fd_pr__res_high_po w=1 l=2.17   $ 1.08 kOhm
-XU3   t4    t3    VSS  sky130_fd_pr__res_high_po w=1 l=2.06   $ 1.05 kOhm
-XU2   t3    t2    VSS  sky130_fd_pr__res_high_po w=1 l=1.95   $ 1.01 kOhm
-XU1   t2    t1    VSS  sky130_fd_pr__res_high_po w=1 l=1.86   $ 0.98 kOhm
-XU0   t1    ibdac VSS  sky130_fd_pr__res_high_po w=1 l=1.77   $ 0.95 kOhm
+XU31  t32   t31   VSS  sky130_fd_pr__res_high_po w=1 l=2.63   $ 1.36 kOhm
+XU30  t31   t30   VSS  sky130_fd_pr__res_high_po w=1 l=18.79  $ 6.62 kOhm
+XU29  t30   t29   VSS  sky130_fd_pr__res_high_po w=1 l=16.85  $ 5.98 kOhm
+XU28  t29   t28   VSS  sky130_fd_pr__res_high_po w=1 l=15.17  $ 5.44 kOhm
+XU27  t28   t27   VSS  sky130_fd_pr__res_high_po w=1 l=13.74  $ 4.98 kOhm
+XU26  t27   t26   VSS  sky130_fd_pr__res_high_po w=1 l=12.50   $ 4.58 kOhm
+XU25  t26   t25   VSS  sky130_fd_pr__res_high_po w=1 l=11.42   $ 4.23 kOhm
+XU24  t25   t24   VSS  sky130_fd_pr__res_high_po w=1 l=10.48   $ 3.92 kOhm
+XU23  t24   t23   VSS  sky130_fd_pr__res_high_po w=1 l=9.63   $ 3.65 kOhm
+XU22  t23   t22   VSS  sky130_fd_pr__res_high_po w=1 l=8.90   $ 3.40 kOhm
+XU21  t22   t21   VSS  sky130_fd_pr__res_high_po w=1 l=8.23   $ 3.19 kOhm
+XU20  t21   t20   VSS  sky130_fd_pr__res_high_po w=1 l=7.64   $ 3.00 kOhm
+XU19  t20   t19   VSS  sky130_fd_pr__res_high_po w=1 l=7.11   $ 2.82 kOhm
+XU18  t19   t18   VSS  sky130_fd_pr__res_high_po w=1 l=6.63   $ 2.66 kOhm
+XU17  t18   t17   VSS  sky130_fd_pr__res_high_po w=1 l=6.20   $ 2.52 kOhm
+XU16  t17   t16   VSS  sky130_fd_pr__res_high_po w=1 l=5.80   $ 2.40 kOhm
+XU15  t16   t15   VSS  sky130_fd_pr__res_high_po w=1 l=5.44   $ 2.28 kOhm
+XU14  t15   t14   VSS  sky130_fd_pr__res_high_po w=1 l=5.12   $ 2.17 kOhm
+XU13  t14   t13   VSS  sky130_fd_pr__res_high_po w=1 l=4.81   $ 2.08 kOhm
+XU12  t13   t12   VSS  sky130_fd_pr__res_high_po w=1 l=4.52   $ 1.98 kOhm
+XU11  t12   t11   VSS  sky130_fd_pr__res_high_po w=1 l=4.28   $ 1.90 kOhm
+XU10  t11   t10   VSS  sky130_fd_pr__res_high_po w=1 l=4.04   $ 1.82 kOhm
+XU9   t10   t9    VSS  sky130_fd_pr__res_high_po w=1 l=3.81   $ 1.76 kOhm
+XU8   t9    t8    VSS  sky130_fd_pr__res_high_po w=1 l=3.62   $ 1.69 kOhm
+XU7   t8    t7    VSS  sky130_fd_pr__res_high_po w=1 l=3.42   $ 1.62 kOhm
+XU6   t7    t6    VSS  sky130_fd_pr__res_high_po w=1 l=3.25   $ 1.57 kOhm
+XU5   t6    t5    VSS  sky130_fd_pr__res_high_po w=1 l=3.06   $ 1.51 kOhm
+XU4   t5    t4    VSS  sky130_fd_pr__res_high_po w=1 l=2.93   $ 1.46 kOhm
+XU3   t4    t3    VSS  sky130_fd_pr__res_high_po w=1 l=2.78   $ 1.42 kOhm
+XU2   t3    t2    VSS  sky130_fd_pr__res_high_po w=1 l=2.63   $ 1.36 kOhm
+XU1   t2    t1    VSS  sky130_fd_pr__res_high_po w=1 l=2.51   $ 1.32 kOhm
+XU0   t1    ibdac VSS  sky130_fd_pr__res_high_po w=1 l=2.39   $ 1.28 kOhm
 
 * selector level 0, TRIM0
 XM0_0  VDD VSS ibdac t1    m0_0  TRIM0 b0 trimdac_mux

@@ -7,13 +7,15 @@
 # ---------------------------------------------------------------------------
 
 # W is the total width, drawn as nf fingers of W/nf, which must fall on the
-# 0.01 um grid. A resistor has its ends in the d and s columns, the MIM
+# 0.01 um grid. A device wider than about 30 um across its fingers is split
+# into parallel parts, so that every diffusion lies within 15 um of the taps at
+# its sides (LU.3). A resistor has its ends in the d and s columns, the MIM
 # capacitor its top plate in d and its bottom plate in s.
 #   name   type   d      g      s      b      w       l       nf   row
 set devices {
-    xk1a   nlvt   s1d    vc     VSS    VSS    28      0.5     4    nmos
-    xkr    nlvt   srd    vc     VSS    VSS    28      0.5     4    nmos
-    xk1b   nlvt   s1d    vc     VSS    VSS    28      0.5     4    nmos
+    xk1a   nlvt   s1d    vc     VSS    VSS    24      0.5     4    nmos
+    xkr    nlvt   srd    vc     VSS    VSS    24      0.5     4    nmos
+    xk1b   nlvt   s1d    vc     VSS    VSS    24      0.5     4    nmos
     xnwa   nlvt   nw     iw     VSS    VSS    20      16      1    nmos
     xnaa   nlvt   na     iw     VSS    VSS    20      16      1    nmos
     xnpa   nlvt   np     iw     VSS    VSS    20      16      1    nmos
@@ -23,7 +25,7 @@ set devices {
     xnwc   nlvt   iw     nc     nw     VSS    10      1       1    nmos
     xnac   nlvt   a      nc     na     VSS    10      1       1    nmos
     xnpc   nlvt   pw     nc     np     VSS    10      1       1    nmos
-    xfos   nlvt   pg     ibcp   VSS    VSS    4       2       1    nmos
+    xfos   nlvt   pg     ibcp   VSS    VSS    8       2       1    nmos
     xenn   nlvt   enb    EN     VSS    VSS    0.42    0.5     1    nmos
     xoa    nlvt   a      enb    VSS    VSS    0.42    1       1    nmos
     xow    nlvt   iw     enb    VSS    VSS    0.42    1       1    nmos
@@ -37,15 +39,32 @@ set devices {
     xq1b   nlvt   vl     vs     s1     s1     8       4       1    loop
     xfol   nlvt   VDD    pr     pg     pg     10      0.5     1    loop
     xcc    mim    g      -      VDD    -      30      30      1    output
-    xpra   pfet   mr     pg     VDD    VDD    80      1       5    mirror
-    xpoa   pfet   mo     pg     VDD    VDD    85.45   1       5    mirror
-    xpwa   pfet   mw     pw     VDD    VDD    160     2       10   mirror
-    xpia   pfet   mi     pw     VDD    VDD    160     2       10   mirror
-    xpib   pfet   mi     pw     VDD    VDD    160     2       10   mirror
-    xpic   pfet   mi     pw     VDD    VDD    160     2       10   mirror
-    xpwb   pfet   mw     pw     VDD    VDD    160     2       10   mirror
-    xpie   pfet   mi     pw     VDD    VDD    14      2       1    mirror
-    xpa    pfet   s1     pw     VDD    VDD    28      2       2    mirror
+    xpra1  pfet   mr     pg     VDD    VDD    56.55   1.41    5    mirror
+    xpoa1  pfet   mo     pg     VDD    VDD    60.4    1.41    5    mirror
+    xpoa2  pfet   mo     pg     VDD    VDD    60.4    1.41    5    mirror
+    xpra2  pfet   mr     pg     VDD    VDD    56.55   1.41    5    mirror
+    xpwa1  pfet   mw     pw     VDD    VDD    80      4       5    mirror
+    xpia1  pfet   mi     pw     VDD    VDD    80      4       5    mirror
+    xpib1  pfet   mi     pw     VDD    VDD    80      4       5    mirror
+    xpic1  pfet   mi     pw     VDD    VDD    80      4       5    mirror
+    xpwb1  pfet   mw     pw     VDD    VDD    80      4       5    mirror
+    xpwa2  pfet   mw     pw     VDD    VDD    80      4       5    mirror
+    xpia2  pfet   mi     pw     VDD    VDD    80      4       5    mirror
+    xpib2  pfet   mi     pw     VDD    VDD    80      4       5    mirror
+    xpic2  pfet   mi     pw     VDD    VDD    80      4       5    mirror
+    xpwb2  pfet   mw     pw     VDD    VDD    80      4       5    mirror
+    xpwa3  pfet   mw     pw     VDD    VDD    80      4       5    mirror
+    xpia3  pfet   mi     pw     VDD    VDD    80      4       5    mirror
+    xpib3  pfet   mi     pw     VDD    VDD    80      4       5    mirror
+    xpic3  pfet   mi     pw     VDD    VDD    80      4       5    mirror
+    xpwb3  pfet   mw     pw     VDD    VDD    80      4       5    mirror
+    xpwa4  pfet   mw     pw     VDD    VDD    80      4       5    mirror
+    xpia4  pfet   mi     pw     VDD    VDD    80      4       5    mirror
+    xpib4  pfet   mi     pw     VDD    VDD    80      4       5    mirror
+    xpic4  pfet   mi     pw     VDD    VDD    80      4       5    mirror
+    xpwb4  pfet   mw     pw     VDD    VDD    80      4       5    mirror
+    xpie   pfet   mi     pw     VDD    VDD    28      4       1    mirror
+    xpa    pfet   s1     pw     VDD    VDD    56      4       4    mirror
     xprc   pfet   pr     pc     mr     VDD    40      0.5     4    output
     xpoc   pfet   b3     pc     mo     VDD    42.72   0.5     4    output
     xpwc   pfet   pw     pc     mw     VDD    20      1       2    output

@@ -87,9 +87,9 @@ xqr    pr    vs    sr    sr    sky130_fd_pr__nfet_01v8_lvt w=8     l=4    ad=2.3
 * The trimmed devices degenerate M1 and its replica alike. Their drop
 * takes from VGS1 what the loop gains at high Ix, and vc follows vs
 * so that the overdrive tracks the lvt threshold.
-xk1a   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=28     l=0.5   ad=8.12   as=8.12   pd=56.58  ps=56.58 nf=4 $ narrow, so its gate runs well above threshold where it drifts less
-xk1b   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=28     l=0.5   ad=8.12   as=8.12   pd=56.58  ps=56.58 nf=4 $ narrow, so its gate runs well above threshold where it drifts less
-xkr    srd   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=28     l=0.5   ad=8.12   as=8.12   pd=56.58  ps=56.58 nf=4 $ narrow, so its gate runs well above threshold where it drifts less
+xk1a   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=24     l=0.5   ad=6.96   as=6.96   pd=48.58  ps=48.58 nf=4 $ narrow, so its gate runs well above threshold where it drifts less
+xk1b   s1d   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=24     l=0.5   ad=6.96   as=6.96   pd=48.58  ps=48.58 nf=4 $ narrow, so its gate runs well above threshold where it drifts less
+xkr    srd   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=24     l=0.5   ad=6.96   as=6.96   pd=48.58  ps=48.58 nf=4 $ narrow, so its gate runs well above threshold where it drifts less
 
 * ---------------------------------------------------------------------------
 * loop currents
@@ -99,10 +99,10 @@ xkr    srd   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=28     l=0.5   ad=8
 * The copy is 1.8 percent short. That fixed share of the high-Ix
 * correction does not drift with temperature, unlike the trimmed drop.
 xfol   VDD   pr    pg    pg    sky130_fd_pr__nfet_01v8_lvt w=10    l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ level shift, lifts pr above the replica cascode
-xfos   pg    ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=4      l=2     ad=1.16   as=1.16   pd=8.58   ps=8.58       $ 10 uA follower bias, keeps the copy gate pole near 10 MHz
-xpra   mr    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=80     l=1     ad=23.2   as=23.2   pd=160.58 ps=160.58 nf=5 $ mirror unit, W/L 80 for a low VSG
+xfos   pg    ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8      l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58       $ 20 uA follower bias, keeps the copy gate pole above 500 kHz harmonics
+xpra   mr    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=113.1  l=1.41  ad=32.8   as=32.8   pd=226.8  ps=226.8 nf=10 $ mirror unit, W/L 80 for a low VSG, 1.41 um long for matching
 xprc   pr    pc    mr    VDD   sky130_fd_pr__pfet_01v8     w=40    l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58 nf=4 $ wide cascode for headroom at b3
-xpoa   mo    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=85.45  l=1     ad=24.78  as=24.78  pd=171.48 ps=171.48 nf=5 $ mirror unit and 6.8 percent, in five fingers as the unit
+xpoa   mo    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=120.8  l=1.41  ad=35.03  as=35.03  pd=242.2  ps=242.2 nf=10 $ mirror unit and 6.8 percent, in ten fingers as the unit
 xpoc   b3    pc    mo    VDD   sky130_fd_pr__pfet_01v8     w=42.72 l=0.5  ad=12.39  as=12.39  pd=86.02  ps=86.02 nf=4 $ xprc scaled as the copy, for equal VSD on the mirror pair
 
 * Iw diode and sinks
@@ -119,19 +119,19 @@ xnpc   pw    nc    np    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9
 * Iw for M2 and Iw/2 into b3
 * The extra device adds 8.8 percent of Iw/2, which raises Iout by
 * about 0.044 Ix and levels the residual across the range.
-xpwa   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58 nf=10 $ mirror unit, W/L 80 for a low VSG
-xpwb   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58 nf=10 $ mirror unit, W/L 80 for a low VSG
+xpwa   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=320    l=4     ad=92.8   as=92.8   pd=640.58 ps=640.58 nf=20 $ mirror unit, W/L 80 for a low VSG, long for matching
+xpwb   mw    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=320    l=4     ad=92.8   as=92.8   pd=640.58 ps=640.58 nf=20 $ mirror unit, W/L 80 for a low VSG, long for matching
 xpwc   pw    pc    mw    VDD   sky130_fd_pr__pfet_01v8     w=20    l=1    ad=5.8    as=5.8    pd=40.58  ps=40.58 nf=2 $ cascode
-xpia   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58 nf=10 $ mirror unit, W/L 80 for a low VSG
-xpib   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58 nf=10 $ mirror unit, W/L 80 for a low VSG
-xpic   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=160    l=2     ad=46.4   as=46.4   pd=320.58 ps=320.58 nf=10 $ mirror unit, W/L 80 for a low VSG
-xpie   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=14     l=2     ad=4.06   as=4.06   pd=28.58  ps=28.58   $ 8.8 percent of Iw/2
+xpia   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=320    l=4     ad=92.8   as=92.8   pd=640.58 ps=640.58 nf=20 $ mirror unit, W/L 80 for a low VSG, long for matching
+xpib   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=320    l=4     ad=92.8   as=92.8   pd=640.58 ps=640.58 nf=20 $ mirror unit, W/L 80 for a low VSG, long for matching
+xpic   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=320    l=4     ad=92.8   as=92.8   pd=640.58 ps=640.58 nf=20 $ mirror unit, W/L 80 for a low VSG, long for matching
+xpie   mi    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=28     l=4     ad=8.12   as=8.12   pd=56.58  ps=56.58   $ 8.8 percent of Iw/2
 xpid   b3    pc    mi    VDD   sky130_fd_pr__pfet_01v8     w=30.84 l=1    ad=8.94   as=8.94   pd=62.26  ps=62.26 nf=3 $ xpwc scaled by 15.42/10 uA, for equal VSD on the Iw mirrors
 
 * low-Ix correction
 * Moderate inversion leaves Iout about 0.9 uA high at low Ix. A fixed
 * 8.8 percent of Iw is sourced into s1, so RL carries that much less.
-xpa    s1    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=28     l=2     ad=8.12   as=8.12   pd=56.58  ps=56.58 nf=2 $ 0.88 uA at Iw of 10 uA
+xpa    s1    pw    VDD   VDD   sky130_fd_pr__pfet_01v8     w=56     l=4     ad=16.24  as=16.24  pd=112.58 ps=112.58 nf=4 $ 0.88 uA at Iw of 10 uA
 
 * ---------------------------------------------------------------------------
 * load and output

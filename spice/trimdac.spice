@@ -37,7 +37,7 @@ XIEN   en_b  EN    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29  a
 
 * follower from vs
 XEN    drain en_b  VDD   VDD  sky130_fd_pr__pfet_01v8     w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ a few mV drop at 2.5 uA
-XF     drain vs    t32   t32  sky130_fd_pr__nfet_01v8_lvt w=8   l=2   ad=2.32  as=2.32  pd=16.58 ps=16.58 $ own p-well, body on source, moderate inversion for its temperature slope
+XF     drain vs    t32   t32  sky130_fd_pr__nfet_01v8_lvt w=20  l=2   ad=5.8   as=5.8   pd=40.58 ps=40.58 $ own p-well, body on source; its temperature slope balances the core's supply slope
 
 * string, code k at tap tk
 * The units taper so that every code moves Iout at the trim point by about

@@ -51,11 +51,9 @@ set vcorner = "$&supply"
 set tcorner = "$&temperature"
 
 * null of IOUT - 22.5 uA at Ix = 15 uA
-* The null is searched at 27 C and 1.8 V at the corner's process, then held.
-option temp = 27
-alter vdd dc = 1.8
-alter ven dc = 1.8
-alter vtest dc = 1.8
+* The null is taken at the corner itself, because a fixed step below vs does
+* not follow the trim DAC over temperature. Holding the code found at 27 C is
+* judged on the whole trim path (core_trim).
 dc vstep 0.1 1.3 0.005
 let resid = i(vio) - 22.5e-6
 let vnull = -1

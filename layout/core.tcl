@@ -53,16 +53,16 @@ set devices {
     xpib2  pfet   mi     pw     VDD    VDD    80      4       5    mirror
     xpic2  pfet   mi     pw     VDD    VDD    80      4       5    mirror
     xpwb2  pfet   mw     pw     VDD    VDD    80      4       5    mirror
-    xpwa3  pfet   mw     pw     VDD    VDD    80      4       5    mirror
-    xpia3  pfet   mi     pw     VDD    VDD    80      4       5    mirror
-    xpib3  pfet   mi     pw     VDD    VDD    80      4       5    mirror
-    xpic3  pfet   mi     pw     VDD    VDD    80      4       5    mirror
-    xpwb3  pfet   mw     pw     VDD    VDD    80      4       5    mirror
-    xpwa4  pfet   mw     pw     VDD    VDD    80      4       5    mirror
-    xpia4  pfet   mi     pw     VDD    VDD    80      4       5    mirror
-    xpib4  pfet   mi     pw     VDD    VDD    80      4       5    mirror
-    xpic4  pfet   mi     pw     VDD    VDD    80      4       5    mirror
-    xpwb4  pfet   mw     pw     VDD    VDD    80      4       5    mirror
+    xpwa3  pfet   mw     pw     VDD    VDD    80      4       5    iw
+    xpia3  pfet   mi     pw     VDD    VDD    80      4       5    iw
+    xpib3  pfet   mi     pw     VDD    VDD    80      4       5    iw
+    xpic3  pfet   mi     pw     VDD    VDD    80      4       5    iw
+    xpwb3  pfet   mw     pw     VDD    VDD    80      4       5    iw
+    xpwa4  pfet   mw     pw     VDD    VDD    80      4       5    iw
+    xpia4  pfet   mi     pw     VDD    VDD    80      4       5    iw
+    xpib4  pfet   mi     pw     VDD    VDD    80      4       5    iw
+    xpic4  pfet   mi     pw     VDD    VDD    80      4       5    iw
+    xpwb4  pfet   mw     pw     VDD    VDD    80      4       5    iw
     xpie   pfet   mi     pw     VDD    VDD    28      4       1    mirror
     xpa    pfet   s1     pw     VDD    VDD    56      4       4    mirror
     xprc   pfet   pr     pc     mr     VDD    40      0.5     4    output
@@ -103,7 +103,7 @@ set members {
 }
 
 # rows from the bottom; nfets in a deep n-well row get their own p-wells
-set rows     {nmos loop mirror output}
+set rows     {nmos loop mirror iw output}
 set dnw_rows {loop}
 
 set ports {VDD VSS EN ibcn ibcp pc nc vs vc b3 iw ret vl vf IOUT}

@@ -199,19 +199,24 @@ proc converter::trim_step {sessionName code residual} {
     return $step
 }
 
-# production trim: TEST high, 27 C, 1.8 V
-proc converter::trim {sessionName} {
+# one production search at 27 C and 1.8 V, its code then applied
+proc converter::production {sessionName test search plant apply} {
     upvar 1 $sessionName session
     variable trim_temp
     variable trim_vdd
     converter::condition session $trim_temp $trim_vdd
-    converter::set_test session 1
+    converter::set_test session $test
     set ::converter::searching $session
-    set result [trim::search [list converter::trim_residual ::converter::searching]]
+    set result [$search [list $plant ::converter::searching]]
     set session $::converter::searching
-    lassign $result code residual
-    converter::set_code session $code
+    $apply session [lindex $result 0]
     return $result
+}
+
+# production trim: TEST high
+proc converter::trim {sessionName} {
+    upvar 1 $sessionName session
+    return [converter::production session 1 trim::search converter::trim_residual converter::set_code]
 }
 
 proc converter::set_dc {sessionName volts} {
@@ -232,21 +237,12 @@ proc converter::null_residual {sessionName code} {
     return [expr {[lindex $outputs 0] - [lindex $outputs 1]}]
 }
 
-# production offset null: TEST low, 27 C, 1.8 V, after the gain trim
+# production offset null: TEST low, after the gain trim
 # TEST bypasses the rectifier and the null compares the polarities, so
 # neither trim moves the other's figure.
 proc converter::null {sessionName} {
     upvar 1 $sessionName session
-    variable trim_temp
-    variable trim_vdd
-    converter::condition session $trim_temp $trim_vdd
-    converter::set_test session 0
-    set ::converter::searching $session
-    set result [trim::null [list converter::null_residual ::converter::searching]]
-    set session $::converter::searching
-    lassign $result code residual
-    converter::set_offset session $code
-    return $result
+    return [converter::production session 0 trim::null converter::null_residual converter::set_offset]
 }
 
 proc converter::start {folder header netlist {tones 500k} {peak 0.25}} {

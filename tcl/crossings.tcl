@@ -4,20 +4,11 @@
 # ---------------------------------------------------------------------------
 
 set root     [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl spice.tcl]
 set config   benches/blocks/crossings.toml
 set out      build/cross/sim
 set document doc/crossings.rst
 set signoff  [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
-
-proc read_text {path} {
-    if {![file exists $path]} {
-        error "missing $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # ---------------------------------------------------------------------------
 # configuration
@@ -28,7 +19,7 @@ proc read_text {path} {
 proc read_tables {path} {
     set tables {}
     set current {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [spice::read_file $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
@@ -70,7 +61,7 @@ proc tables_of {tables kind} {
 # table.md: about -> limit, unit and status
 proc read_judgements {path} {
     set judgements {}
-    foreach line [lrange [split [string trim [read_text $path]] \n] 2 end] {
+    foreach line [lrange [split [string trim [spice::read_file $path]] \n] 2 end] {
         set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
         if {[llength $cells] != 8} {
             error "unreadable row in $path: $line"
@@ -84,7 +75,7 @@ proc read_judgements {path} {
 # values.csv: row,corner -> value
 proc read_values {path} {
     set values {}
-    set lines [split [string trim [read_text $path]] \n]
+    set lines [split [string trim [spice::read_file $path]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "unexpected header in $path"
     }

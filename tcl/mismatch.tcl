@@ -46,6 +46,9 @@ namespace eval mismatch {
 proc mismatch::write_models {path} {
     variable devices
     variable suffix
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
     set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
     set handle [open $path w]
     try {
@@ -53,13 +56,13 @@ proc mismatch::write_models {path} {
             set source [open [file join $folder $file] r]
             set text [read $source]
             close $source
-            set start [string first ".subckt  $device " $text]
-            if {$start < 0} {
-                set start [string first ".subckt $device " $text]
-            }
-            set stop [string first ".ends $device" $text $start]
-            if {$start < 0 || $stop < 0} {
+            if {![regexp -indices "(?n)^\\.subckt\\s+$device\\s" $text found]} {
                 error "no subcircuit $device in $file"
+            }
+            set start [lindex $found 0]
+            set stop [string first ".ends $device" $text $start]
+            if {$stop < 0} {
+                error "no end of subcircuit $device in $file"
             }
             set body [string range $text $start [expr {$stop + [string length ".ends $device"] - 1}]]
             set body [regsub -all "\\m$device\\M" $body $device$suffix]
@@ -139,6 +142,9 @@ proc mismatch::run {folder bench seed code} {
 
 proc mismatch::statistics {values} {
     set count [llength $values]
+    if {$count < 2} {
+        error "statistics need two values or more"
+    }
     set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
     set square 0.0
     foreach value $values {
@@ -208,7 +214,10 @@ proc mismatch::main {arguments} {
     }
 }
 
-if {[catch {mismatch::main $argv} message]} {
-    puts stderr "error: $message"
-    exit 1
+# run as a script, not when sourced by tcl/offset.tcl
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {mismatch::main $argv} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
 }

@@ -6,6 +6,7 @@
 set offset_dir [file dirname [file normalize [info script]]]
 source [file join $offset_dir spice.tcl]
 source [file join $offset_dir trim.tcl]
+source [file join $offset_dir mismatch.tcl]
 
 namespace eval offset {
     variable root [file dirname $::offset_dir]
@@ -15,16 +16,9 @@ namespace eval offset {
     variable dc_v 0.1767767
     variable full_scale_ua 7.07
 
-    # The kit turns mismatch on for every device at once. A run-time copy of
-    # each device subcircuit, renamed and with the switch held on, lets one
-    # group draw mismatch while the rest stay nominal. Every instance still
-    # draws in netlist order, so each group sees its draws of the full run.
-    variable suffix _mm
-    variable devices {
-        sky130_fd_pr__nfet_01v8_lvt models_fet.spice
-        sky130_fd_pr__pfet_01v8     models_fet.spice
-        sky130_fd_pr__res_high_po   models_resistors.spice
-    }
+    # One group at a time draws mismatch on the renamed device copies of
+    # tcl/mismatch.tcl. Every instance still draws in netlist order, so each
+    # group sees its draws of the full run.
     variable groups {
         dividers          {gm {XDP1 XDP2 XDP3 XDN1 XDN2 XDN3}}
         degeneration      {gm {XRDP XRDN}}
@@ -76,75 +70,11 @@ proc offset::write_header {folder section seed {models {}}} {
     close $handle
 }
 
-# kit device subcircuits with mismatch held on, renamed
-proc offset::write_models {path} {
-    variable devices
-    variable suffix
-    set folder [file join [file dirname [offset::library]] continuous]
-    set handle [open $path w]
-    try {
-        foreach {device file} $devices {
-            set source [open [file join $folder $file] r]
-            set text [read $source]
-            close $source
-            if {![regexp -indices "(?n)^\\.subckt\\s+$device\\s" $text found]} {
-                error "no subcircuit $device in $file"
-            }
-            set start [lindex $found 0]
-            set stop [string first ".ends $device" $text $start]
-            if {$stop < 0} {
-                error "no end of subcircuit $device in $file"
-            }
-            set body [string range $text $start [expr {$stop + [string length ".ends $device"] - 1}]]
-            set body [regsub -all "\\m$device\\M" $body $device$suffix]
-            set body [regsub -all {\mMC_MM_SWITCH\M} $body 1]
-            puts $handle $body
-        }
-    } finally {
-        close $handle
-    }
-}
-
 # cell netlists with the chosen devices on the mismatched copies
 # chosen: subcircuit and instance list pairs, * for every device of one
 proc offset::write_cells {path chosen} {
-    variable root
     variable cells
-    variable devices
-    variable suffix
-    set changed 0
-    set handle [open $path w]
-    try {
-        foreach cell $cells {
-            set source [open [file join $root spice $cell.spice] r]
-            set lines [split [read $source] "\n"]
-            close $source
-            set inside {}
-            foreach line $lines {
-                if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
-                    set inside $name
-                } elseif {[regexp -nocase {^\.ends} $line]} {
-                    set inside {}
-                }
-                if {$inside ne {} && [dict exists $chosen $inside]
-                        && [regexp -nocase {^(x\S+)\s} $line -> instance]} {
-                    set members [dict get $chosen $inside]
-                    if {$members eq "*" || [string toupper $instance] in [string toupper $members]} {
-                        foreach {device file} $devices {
-                            if {[regsub "\\s$device\\s" $line " $device$suffix " line]} {
-                                incr changed
-                                break
-                            }
-                        }
-                    }
-                }
-                puts $handle $line
-            }
-        }
-    } finally {
-        close $handle
-    }
-    return $changed
+    return [mismatch::write_cells $path $cells $chosen]
 }
 
 # ---------------------------------------------------------------------------
@@ -196,19 +126,6 @@ proc offset::null_residual {sessionName code} {
     return [expr {$positive - $negative}]
 }
 
-proc offset::statistics {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "statistics need two values or more"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
-    set square 0.0
-    foreach value $values {
-        set square [expr {$square + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($square / ($count - 1))}]]
-}
-
 proc offset::worst {values} {
     return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
 }
@@ -249,7 +166,7 @@ proc offset::null_run {samples folder} {
         flush stdout
     }
     foreach name {before after} values [list $before $after] errors [list $errors_before $errors_after] {
-        lassign [offset::statistics $values] mean sigma
+        lassign [mismatch::statistics $values] mean sigma
         set over [llength [lsearch -all -exact [lmap error $errors {expr {$error > 3.0}}] 1]]
         puts [format "%-6s the null, %d samples: mean %+.4f uA, sigma %.4f uA, worst %.4f uA (%.2f %% of %.2f uA), worst error against the worse DC %.2f %%, %d over 3 %%" \
             $name $samples $mean $sigma [offset::worst $values] \
@@ -264,7 +181,7 @@ proc offset::contributors_run {samples folder} {
     variable cells
     set deck [offset::prepare $folder]
     set models [file join $folder models_mm.spice]
-    offset::write_models $models
+    mismatch::write_models $models
 
     # nominal part
     offset::write_cells [file join $folder cells.spice] {}
@@ -297,14 +214,14 @@ proc offset::contributors_run {samples folder} {
         } else {
             set every_values $values
         }
-        lassign [offset::statistics $values] mean sigma
+        lassign [mismatch::statistics $values] mean sigma
         puts [format "%-18s %+10.4f %10.4f %10.4f" $group $mean $sigma [offset::worst $values]]
         flush stdout
     }
 
     # The groups' shifts add up to the full run's if every group drew its own
     # devices' values, which checks the method.
-    lassign [offset::statistics $sums] mean sigma
+    lassign [mismatch::statistics $sums] mean sigma
     puts [format "%-18s %+10.4f %10.4f %10.4f" sum_of_groups $mean $sigma [offset::worst $sums]]
     set gap [offset::worst [lmap sum $sums value $every_values {expr {$sum - $value}}]]
     puts [format "largest gap between the sum of groups and every device: %.4f uA" $gap]

@@ -7,20 +7,11 @@
 # doc/plots/core_error.png and doc/plots/startup.png with gnuplot.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl spice.tcl]
 set spec [file join $root build signoff issrim spec]
 set output [file join $root doc plots]
 set work [file join $root build plots]
 file mkdir $output $work
-
-proc read_text {path} {
-    if {![file exists $path]} {
-        error "missing $path: run the sign-off first"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # one PNG through a gnuplot script in the work folder
 proc draw {name settings plot} {
@@ -39,7 +30,7 @@ plot $plot"
 # core error after trim against Ix, one curve a corner
 set curves {}
 foreach corner {tt ss_cold ff_hot} {
-    set text [read_text [file join $spec core_error $corner command.log]]
+    set text [spice::read_file [file join $spec core_error $corner command.log] "run the sign-off first"]
     set code [lindex [regexp -inline -line {^code = (\d+)} $text] 1]
     set data [file join $work core_error_$corner.dat]
     set handle [open $data w]
@@ -58,7 +49,7 @@ set key bottom left} "0.3 with lines dashtype 2 lc rgb 'red' title 'limit', -0.3
 set curves {}
 foreach corner {tt ss_cold ff_hot} {
     set data [file join $spec startup $corner startup.dat]
-    read_text $data
+    spice::read_file $data "run the sign-off first"
     lappend curves "'$data' using (\$1*1e6):(\$2*1e6) with lines title '$corner'"
 }
 draw startup {set xlabel 'time (us), EN rises at 10 us'

@@ -10,6 +10,17 @@ namespace eval spice {
     variable recovery {(?i)(source|true gmin) stepping completed}
 }
 
+# whole text of a file that a run wrote
+proc spice::read_file {path {advice {}}} {
+    if {![file exists $path]} {
+        error [string trimright "missing $path: $advice" ": "]
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # session start
 proc spice::open_session {deck} {
     if {[auto_execok ngspice] eq ""} {

@@ -33,13 +33,13 @@ proc trim::search {plant {direction {}}} {
     set code 0
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         set trial [expr {$code | (1 << $bit)}]
-        set residual [trim::residual $plant $trial residuals]
+        set residual [trim::residual $plant $trial 0 $top residuals]
         if {$direction * $residual < 0} {
             set code $trial
         }
     }
 
-    set low [trim::residual $plant $code residuals]
+    set low [trim::residual $plant $code 0 $top residuals]
     if {$code == 0 && $direction * $low >= 0} {
         if {$low == 0} {
             return [list 0 $low]
@@ -49,7 +49,7 @@ proc trim::search {plant {direction {}}} {
     if {$code == $top} {
         error [format "no sign change over codes 0 to %d: code %d leaves %+.4f uA" $top $top $low]
     }
-    set high [trim::residual $plant [expr {$code + 1}] residuals]
+    set high [trim::residual $plant [expr {$code + 1}] 0 $top residuals]
     if {abs($high) < abs($low)} {
         return [list [expr {$code + 1}] $high]
     }
@@ -57,16 +57,15 @@ proc trim::search {plant {direction {}}} {
 }
 
 # residual at one code, run once
-proc trim::residual {plant code cacheName} {
+proc trim::residual {plant code low high cacheName {name code}} {
     upvar 1 $cacheName cache
-    variable bits
-    if {$code < 0 || $code >= (1 << $bits)} {
-        error "code $code outside 0 to [expr {(1 << $bits) - 1}]"
+    if {$code < $low || $code > $high} {
+        error "$name $code outside $low to $high"
     }
     if {![dict exists $cache $code]} {
         set value [{*}$plant $code]
         if {![string is double -strict $value]} {
-            error "plant gave no number for code $code: '$value'"
+            error "plant gave no number for $name $code: '$value'"
         }
         dict set cache $code $value
     }
@@ -102,8 +101,8 @@ proc trim::null {plant {direction {}}} {
 
     set low [expr {-$top}]
     set high $top
-    set low_residual [trim::offset_residual $plant $low residuals]
-    set high_residual [trim::offset_residual $plant $high residuals]
+    set low_residual [trim::residual $plant $low -$top $top residuals "offset code"]
+    set high_residual [trim::residual $plant $high -$top $top residuals "offset code"]
     foreach {code residual} [list $low $low_residual $high $high_residual] {
         if {$residual == 0} {
             return [list $code $residual]
@@ -116,7 +115,7 @@ proc trim::null {plant {direction {}}} {
 
     while {$high - $low > 1} {
         set middle [expr {($low + $high) >> 1}]
-        set residual [trim::offset_residual $plant $middle residuals]
+        set residual [trim::residual $plant $middle -$top $top residuals "offset code"]
         if {$direction * $residual < 0} {
             set low $middle
             set low_residual $residual
@@ -129,23 +128,6 @@ proc trim::null {plant {direction {}}} {
         return [list $high $high_residual]
     }
     return [list $low $low_residual]
-}
-
-proc trim::offset_residual {plant code cacheName} {
-    upvar 1 $cacheName cache
-    variable offset_bits
-    set top [expr {(1 << $offset_bits) - 1}]
-    if {$code < -$top || $code > $top} {
-        error "offset code $code outside -$top to +$top"
-    }
-    if {![dict exists $cache $code]} {
-        set value [{*}$plant $code]
-        if {![string is double -strict $value]} {
-            error "plant gave no number for offset code $code: '$value'"
-        }
-        dict set cache $code $value
-    }
-    return [dict get $cache $code]
 }
 
 # signed code to pin levels, OFS5 (sign) first

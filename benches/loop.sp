@@ -8,7 +8,7 @@ vdd     VDD     0   {vdd}
 ibias   0       IBIAS 10u
 ven     EN      0   {vdd}
 vtest   TEST    0   0
-* trim code 18, the nominal part's; offset code 0
+* trim code 20, the nominal part's; offset code 0
 vtrim4  TRIM4   0   {vdd}
 vtrim   TRIM    0   0
 ixt     0       IXT 0
@@ -32,7 +32,7 @@ xsteer   VDD 0 TEST ix IXT bleed IWT b3 iw                                core_s
 xcbias   VDD 0 ibcn ibcp pc nc vs                                         core_bias
 xcore    VDD 0 EN ibcn ibcp pc nc vs vc b3 iw bleed vl vf_core IOUT       core
 xlpf     VDD vl vf_lpf                                                    lpf
-xtrimdac VDD 0 EN TRIM4 TRIM TRIM TRIM4 TRIM vs ibdac vc                   trimdac
+xtrimdac VDD 0 EN TRIM4 TRIM TRIM4 TRIM TRIM vs ibdac vc                   trimdac
 xofsdac  VDD 0 ibgm TRIM TRIM TRIM TRIM TRIM TRIM isp isn                 offsetdac
 
 * Tian probe: voltage run, then current run

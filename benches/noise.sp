@@ -9,7 +9,7 @@ vdd     VDD     0   {vdd}
 ibias   0       IBIAS 10u
 ven     EN      0   {vdd}
 vtest   TEST    0   0
-* trim code 18, the nominal part's; offset code 0
+* trim code 20, the nominal part's; offset code 0
 vtrim4  TRIM4   0   {vdd}
 vtrim   TRIM    0   0
 ixt     0       IXT 0
@@ -26,7 +26,7 @@ rload   IOUT    iout_s 5k
 vout    iout_s  0   0.6
 hsense  sense   0   vout 1
 
-xdut VDD 0 INP INN IOUT IBIAS EN TEST IXT IWT TRIM4 TRIM TRIM TRIM4 TRIM TRIM TRIM TRIM TRIM TRIM TRIM issrim
+xdut VDD 0 INP INN IOUT IBIAS EN TEST IXT IWT TRIM4 TRIM TRIM4 TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM issrim
 
 .control
 set num_threads=1

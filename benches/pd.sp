@@ -11,7 +11,7 @@ ren     en_s    EN  1k
 bibias  0       IBIAS  i = {10u / vdd} * max(v(en_s), 0)
 vtest   test_s  0   0
 rtest   test_s  TEST 1k
-* trim code 18, the nominal part's; offset code 0
+* trim code 20, the nominal part's; offset code 0
 vtrim4  TRIM4   0   {vdd}
 vtrim   TRIM    0   0
 ixt     0       IXT 0
@@ -27,7 +27,7 @@ rinn    inn_s   INN 1k
 rload   IOUT    iout_s 5k
 vout    iout_s  0   0.6
 
-xdut VDD 0 INP INN IOUT IBIAS EN TEST IXT IWT TRIM4 TRIM TRIM TRIM4 TRIM TRIM TRIM TRIM TRIM TRIM TRIM issrim
+xdut VDD 0 INP INN IOUT IBIAS EN TEST IXT IWT TRIM4 TRIM TRIM4 TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM issrim
 
 * Idle current is taken from a transient, because a failed operating point
 * silently becomes a transient one.

@@ -1,4 +1,4 @@
-start-up from enable, 25 mV 50 kHz input, code 18
+start-up from enable, 25 mV 50 kHz input, code 20
 * ---------------------------------------------------------------------------
 * startup.sp   start-up from enable
 * ---------------------------------------------------------------------------
@@ -14,13 +14,13 @@ rtest   test_s  TEST 1k
 * bias source gated by EN, as the chip's reference is
 bibias  0       IBIAS  i = {10u / vdd} * max(v(en_s), 0)
 
-* trim code 18 (the nominal part's), offset code 0
+* trim code 20 (the nominal part's), offset code 0
 vtrimh  trimh_s 0   {vdd}
 vtrim   trim_s  0   0
 rtrim4  trimh_s TRIM4 1k
 rtrim3  trim_s  TRIM3 1k
-rtrim2  trim_s  TRIM2 1k
-rtrim1  trimh_s TRIM1 1k
+rtrim2  trimh_s TRIM2 1k
+rtrim1  trim_s  TRIM1 1k
 rtrim0  trim_s  TRIM0 1k
 
 * tester pins idle

@@ -16,12 +16,12 @@ set devices {
     xk1a   nlvt   s1d    vc     VSS    VSS    24      0.5     4    nmos
     xkr    nlvt   srd    vc     VSS    VSS    24      0.5     4    nmos
     xk1b   nlvt   s1d    vc     VSS    VSS    24      0.5     4    nmos
-    xnwa   nlvt   nw     iw     VSS    VSS    20      16      1    nmos
-    xnaa   nlvt   na     iw     VSS    VSS    20      16      1    nmos
-    xnpa   nlvt   np     iw     VSS    VSS    20      16      1    nmos
-    xnpb   nlvt   np     iw     VSS    VSS    20      16      1    nmos
-    xnab   nlvt   na     iw     VSS    VSS    20      16      1    nmos
-    xnwb   nlvt   nw     iw     VSS    VSS    20      16      1    nmos
+    xnwa   nlvt   nw     iw     VSS    VSS    10      8       1    nmos
+    xnaa   nlvt   na     iw     VSS    VSS    10      8       1    nmos
+    xnpa   nlvt   np     iw     VSS    VSS    10      8       1    nmos
+    xnpb   nlvt   np     iw     VSS    VSS    10      8       1    nmos
+    xnab   nlvt   na     iw     VSS    VSS    10      8       1    nmos
+    xnwb   nlvt   nw     iw     VSS    VSS    10      8       1    nmos
     xnwc   nlvt   iw     nc     nw     VSS    10      1       1    nmos
     xnac   nlvt   a      nc     na     VSS    10      1       1    nmos
     xnpc   nlvt   pw     nc     np     VSS    10      1       1    nmos
@@ -40,8 +40,8 @@ set devices {
     xfol   nlvt   VDD    pr     pg     pg     10      0.5     1    loop
     xcc    mim    g      -      VDD    -      30      30      1    output
     xpra1  pfet   mr     pg     VDD    VDD    56.55   1.41    5    mirror
-    xpoa1  pfet   mo     pg     VDD    VDD    60.4    1.41    5    mirror
-    xpoa2  pfet   mo     pg     VDD    VDD    60.4    1.41    5    mirror
+    xpoa1  pfet   mo     pg     VDD    VDD    59.95   1.41    5    mirror
+    xpoa2  pfet   mo     pg     VDD    VDD    59.95   1.41    5    mirror
     xpra2  pfet   mr     pg     VDD    VDD    56.55   1.41    5    mirror
     xpwa1  pfet   mw     pw     VDD    VDD    80      4       5    mirror
     xpia1  pfet   mi     pw     VDD    VDD    80      4       5    mirror
@@ -66,7 +66,7 @@ set devices {
     xpie   pfet   mi     pw     VDD    VDD    28      4       1    mirror
     xpa    pfet   s1     pw     VDD    VDD    56      4       4    mirror
     xprc   pfet   pr     pc     mr     VDD    40      0.5     4    output
-    xpoc   pfet   b3     pc     mo     VDD    42.72   0.5     4    output
+    xpoc   pfet   b3     pc     mo     VDD    42.4    0.5     4    output
     xpwc   pfet   pw     pc     mw     VDD    20      1       2    output
     xpid   pfet   b3     pc     mi     VDD    30.84   1       3    output
     xtop1  pfet   x1     ibcn   VDD    VDD    10      4       1    output

@@ -102,18 +102,18 @@ xfol   VDD   pr    pg    pg    sky130_fd_pr__nfet_01v8_lvt w=10    l=0.5  ad=2.9
 xfos   pg    ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8      l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58       $ 20 uA follower bias, keeps the copy gate pole above 500 kHz harmonics
 xpra   mr    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=113.1  l=1.41  ad=32.8   as=32.8   pd=226.8  ps=226.8 nf=10 $ mirror unit, W/L 80 for a low VSG, 1.41 um long for matching
 xprc   pr    pc    mr    VDD   sky130_fd_pr__pfet_01v8     w=40    l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58 nf=4 $ wide cascode for headroom at b3
-xpoa   mo    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=120.8  l=1.41  ad=35.03  as=35.03  pd=242.2  ps=242.2 nf=10 $ mirror unit and 6.8 percent, in ten fingers as the unit
-xpoc   b3    pc    mo    VDD   sky130_fd_pr__pfet_01v8     w=42.72 l=0.5  ad=12.39  as=12.39  pd=86.02  ps=86.02 nf=4 $ xprc scaled as the copy, for equal VSD on the mirror pair
+xpoa   mo    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=119.9  l=1.41  ad=34.77  as=34.77  pd=240.4  ps=240.4 nf=10 $ mirror unit and 6.0 percent, in ten fingers as the unit
+xpoc   b3    pc    mo    VDD   sky130_fd_pr__pfet_01v8     w=42.4  l=0.5  ad=12.3   as=12.3   pd=85.38  ps=85.38 nf=4 $ xprc scaled as the copy, for equal VSD on the mirror pair
 
 * Iw diode and sinks
 xnwc   iw    nc    nw    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ cascode, equal VDS on the mains
-xnwa   nw    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20     l=16    ad=5.8    as=5.8    pd=40.58  ps=40.58    $ mirror unit, long for matching
-xnwb   nw    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20     l=16    ad=5.8    as=5.8    pd=40.58  ps=40.58    $ mirror unit, long for matching
-xnaa   na    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20     l=16    ad=5.8    as=5.8    pd=40.58  ps=40.58    $ mirror unit, long for matching
-xnab   na    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20     l=16    ad=5.8    as=5.8    pd=40.58  ps=40.58    $ mirror unit, long for matching
+xnwa   nw    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=10     l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58     $ mirror unit, small so that the start from the bleed stays fast
+xnwb   nw    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=10     l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58     $ mirror unit, small so that the start from the bleed stays fast
+xnaa   na    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=10     l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58     $ mirror unit, small so that the start from the bleed stays fast
+xnab   na    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=10     l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58     $ mirror unit, small so that the start from the bleed stays fast
 xnac   a     nc    na    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ cascode, equal VDS on the mains
-xnpa   np    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20     l=16    ad=5.8    as=5.8    pd=40.58  ps=40.58    $ mirror unit, long for matching
-xnpb   np    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=20     l=16    ad=5.8    as=5.8    pd=40.58  ps=40.58    $ mirror unit, long for matching
+xnpa   np    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=10     l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58     $ mirror unit, small so that the start from the bleed stays fast
+xnpb   np    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=10     l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58     $ mirror unit, small so that the start from the bleed stays fast
 xnpc   pw    nc    np    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ cascode, equal VDS on the mains
 
 * Iw for M2 and Iw/2 into b3

@@ -142,47 +142,47 @@ block's target, and a target counts as met only where it holds at all four.
      - met
    * - core
      - core_error
-     - Core error after the null, Iw 10 uA, Ix 1 to 15 uA (uA)
-     - 0.37846
-     - 0.81047
-     - 0.3765
-     - 0.71504
+     - Core error after a null at the corner, Iw 10 uA, Ix 1 to 15 uA (uA)
+     - 0.092577
+     - 0.16464
+     - 0.094504
+     - 0.17586
      - at most 0.3 uA
-     - missed
+     - met
    * - core
      - core_trim
      - Core error after trim by code, Iw 10 uA, Ix 1 to 15 uA (uA)
-     - 0.21691
-     - 0.20925
-     - 0.27861
-     - 0.18103
+     - 0.19995
+     - 0.27101
+     - 0.1589
+     - 0.12229
      - at most 0.3 uA
      - met
    * - core
      - core_error
      - Copy gate voltage at 22.5 uA (V)
-     - 0.40001
-     - 0.7675
-     - 0.44541
-     - 1.0491
+     - 0.40918
+     - 0.75834
+     - 0.45379
+     - 1.0386
      - at least 0.15 V
      - met
    * - core
      - core_error
      - M1 and its cascode, VDS beyond saturation at Ix 15 uA (mV)
-     - 461.2
-     - 355.04
-     - 504.85
-     - 356.58
+     - 465.62
+     - 348.65
+     - 508.53
+     - 351
      - at least 50 mV
      - met
    * - core
      - core_amp
      - Output amplifier phase margin, copies at 1 and 22.5 uA (deg)
-     - 70.613
-     - 74.26
-     - 68.714
-     - 75.905
+     - 70.642
+     - 74.278
+     - 68.743
+     - 75.921
      - at least 45 deg
      - met
    * - lpf
@@ -206,32 +206,32 @@ block's target, and a target counts as met only where it holds at all four.
    * - trimdac
      - trimdac_dc
      - vc at codes 0 and 31, lower of the two (V)
-     - 0.63152
-     - 0.5423
-     - 0.65407
-     - 0.49832
+     - 0.66967
+     - 0.59708
+     - 0.69883
+     - 0.5395
      - at least 0.1 V
      - met
    * - trimdac
      - trimdac_dc
      - VDD - 0.2 V less vc at codes 0 and 31, higher of the two (V)
-     - 0.63155
-     - 0.73316
-     - 0.63133
-     - 1.089
+     - 0.5479
+     - 0.63621
+     - 0.5476
+     - 0.9915
      - at least 0 V
      - met
    * - offsetdac
      - offsetdac_dc
      - Full-scale current of either sign (uA)
-     - 0.59075
-     - 0.57108
-     - 0.59075
-     - 0.57343
+     - 0.56973
+     - 0.58786
+     - 0.56973
+     - 0.59028
      - at least 0.54 uA
      - met
 
 The figures are from the schematic. They were simulated by ``signoff sim`` of
 benches/blocks/crossings.toml in ``make crossings`` of 2026-12-24 on commit
-6d41bd4 with changes to the cells not yet committed, and its runs are kept in
-build/cross/sim/spec. A dash marks a run that gave no figure.
+9a0a524, and its runs are kept in build/cross/sim/spec. A dash marks a run that
+gave no figure.

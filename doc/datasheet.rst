@@ -14,7 +14,7 @@ built as an analog hard macro on SKY130. It converts a differential input of
 35 to 500 kHz, up to 250 mV peak at 0.5 V common mode, into a DC output current
 of nominally 40 uA/V times the input RMS.
 
-The conversion is implicit. A source-degenerated PMOS pair with 1:4 input
+The conversion is implicit. A source-degenerated PMOS pair with 1:3 input
 dividers turns the input into a signal current, and a class-B current-mode
 rectifier delivers its magnitude Ix. A stacked voltage-translinear loop of
 nfet_01v8_lvt devices computes Iout = Ix²/Iw. Iout develops vl across a
@@ -30,7 +30,15 @@ law. Fixed corrections take out most of the error at low Ix, and trimmed nfet
 degeneration under the output device takes out the rest at the trim point. Its
 gate voltage vc comes from a 32-tap res_high_po string hung from a follower of
 the vs bias node, so the step below vs is defined by a current and follows the
-lvt threshold over temperature.
+lvt threshold over temperature. The string's units are tapered, so that each
+code moves IOUT at the trim point by a similar step. A signed 6-bit current DAC
+at the rectifier input nulls the offset of the signal path.
+
+The core (the loop and its replica, the trimmed devices, the loop's mirrors,
+RL, the output amplifier and both output copies with their source resistors)
+is drawn in Magic from the kit's device generators and signed off extracted.
+The biases, the TEST steering, the front end, the filter and the two DACs stay
+schematic.
 
 2 Pins
 ======
@@ -80,7 +88,11 @@ The macro is the subcircuit ``issrim`` with the ports below, in this order.
    * - TRIM4 to TRIM0
      - digital in
      - CMOS
-     - Trim code, TRIM4 is the MSB
+     - Gain trim code, TRIM4 is the MSB
+   * - OFS5 to OFS0
+     - digital in
+     - CMOS
+     - Offset null code, OFS5 the sign and OFS4 the MSB of the magnitude
 
 3 Operation
 ===========
@@ -105,7 +117,8 @@ for the power-down current of section 4 to hold.
 3.3 Trim
 --------
 
-The trim is made once, at production test, at 27 C and 1.8 V:
+Both trims are made once, at production test, at 27 C and 1.8 V. The gain
+trim comes first:
 
 1. Set TEST high, source 10 uA into IWT and 15 uA into IXT.
 2. From TRIM4 down to TRIM0, set the bit and keep it while IOUT stays below
@@ -115,18 +128,39 @@ The trim is made once, at production test, at 27 C and 1.8 V:
 4. If IOUT lies on one side of 22.5 uA at codes 0 and 31 both, the part cannot
    be trimmed.
 
-``make trim CORNER=tt`` runs this search on the schematic (``tcl/trim.tcl``).
-One code moves IOUT at the trim point by about 0.04 uA.
+The offset null follows, with TEST low, the IXT and IWT sources off and the
+gain code held:
+
+1. Apply a DC input of +176.8 mV and read IOUT, then -176.8 mV and read IOUT.
+   Their difference is the null's residual.
+2. Search the signed code from -31 to +31 (OFS5 high for the positive codes)
+   by halving the bracket on the sign of the residual, which rises with the
+   code.
+3. Of the two codes that bracket the sign change, keep the one with the
+   smaller residual. If the residual has one sign at both ends, the part
+   cannot be nulled.
+
+TEST bypasses the rectifier, and the null compares the two polarities, so
+neither trim moves the other's figure. ``make trim CORNER=tt`` runs both
+searches on the schematic (``tcl/trim.tcl``) and prints both codes. One gain
+code moves IOUT at the trim point by 0.09 to 0.17 uA near the codes that parts
+take, and one offset code moves ix by about 19 nA.
+
+The control logic, which is not built yet, is to hold both codes in one
+register loaded by one strobe, with reset values of 16 for the gain code and 0
+for the offset code.
 
 4 Characteristics
 =================
 
-The figures below are from the schematic, simulated by ``signoff run
-signoff/issrim.toml`` at the three corners tt (27 C, 1.8 V), ss_cold (-20 C,
-1.62 V, resistors and capacitors high) and ff_hot (85 C, 1.98 V, resistors and
-capacitors low). The trim code is found at 27 C and 1.8 V at each corner's
-process and then held. Limits are the specification's, and the last column
-gives the status of the row in that run.
+The figures below come from ``signoff run signoff/issrim.toml`` of
+2026-12-24, on the committed design, with the core simulated from its
+extracted layout and the other cells from their schematics. It ran at the
+three corners tt (27 C, 1.8 V), ss_cold (-20 C, 1.62 V, resistors and
+capacitors high) and ff_hot (85 C, 1.98 V, resistors and capacitors low). The
+trim code is found at 27 C and 1.8 V at each corner's process and then held.
+Limits are the specification's, and the last column gives the status of the
+row in that run.
 
 .. list-table::
    :header-rows: 1
@@ -139,99 +173,90 @@ gives the status of the row in that run.
      - Limit
      - Status
    * - Core error after trim, Ix 1 to 15 uA, Iw 10 uA (uA)
-     - 0.077
-     - 0.116
-     - 0.164
+     - 0.088
+     - 0.148
+     - 0.141
      - 0.3
      - met
-   * - Core error at code 16, untrimmed (uA)
-     - 0.264
-     - 0.400
-     - 0.367
-     - none
-     - printed
-   * - Trim code found
-     - 20
-     - 19
-     - 21
-     - 0 to 31
-     - printed
    * - RMS error, 500 kHz sine, 250 mV peak (%)
-     - 0.30
-     - 0.09
-     - 0.22
+     - 0.40
+     - 0.45
+     - 0.63
      - 3 at tt, 5
      - met
    * - RMS error, 35 kHz sine, 250 mV peak (%)
-     - 0.53
-     - 0.87
-     - 0.42
+     - 0.41
+     - 0.35
+     - 0.24
      - 3 at tt, 5
      - met
    * - IOUT, 500 kHz sine, 250 mV peak (uA)
-     - 7.02
-     - 6.61
-     - 7.48
+     - 7.05
+     - 6.66
+     - 7.51
      - none
      - printed
    * - Start-up from EN to 5%, 25 mV 50 kHz input (us)
-     - 308.9
-     - 359.9
-     - 169.6
+     - 330.0
+     - 388.9
+     - 239.7
      - 400
-     - met
+     - missed
    * - Averaging-loop phase margin at 125 mV DC (deg)
-     - 159.9
-     - 159.3
-     - 160.9
+     - 155.1
+     - 154.3
+     - 156.6
      - 55
-     - met
+     - missed
    * - Rectifier amplifier phase margin, least (deg)
-     - 63.2
-     - 70.5
-     - 52.9
+     - 58.6
+     - 69.6
+     - 47.2
      - 45
      - met
    * - Output amplifier phase margin, least (deg)
-     - 71.0
-     - 70.9
-     - 71.7
+     - 71.2
+     - 71.1
+     - 72.0
      - 45
      - met
    * - Output noise, 10 Hz to 100 kHz, 125 mV DC (nA rms)
-     - 1.90
-     - 1.75
-     - 2.12
+     - 1.65
+     - 1.51
+     - 1.88
      - 20
-     - met
+     - missed
    * - Supply current, full-scale input (uA)
-     - 201.7
-     - 196.3
-     - 207.3
+     - 225.3
+     - 221.2
+     - 230.0
      - 270 at tt
      - met
    * - Supply current, EN low (uA)
-     - 0.0004
-     - 0.0003
-     - 0.005
+     - 0.0007
+     - 0.0005
+     - 0.0048
      - 1
      - met
    * - RMS error, 500 kHz sine, 25 mV peak (%)
-     - 11.6
-     - 17.2
-     - 6.3
+     - 12.2
+     - 17.8
+     - 7.2
      - 3 at tt, 5
      - missed
    * - RMS error, twelve in-phase tones, 250 mV peak (%)
-     - 16.1
-     - 18.7
-     - 11.0
+     - 12.5
+     - 14.9
+     - 7.4
      - 5
      - missed
 
-The averaging loop's gain at DC is slightly above one, because a fixed share
-of Iw is taken from the output device's current, so the loop gain is 0.5 to 0.6 dB at DC and
-crosses unity between 270 and 380 Hz, where its margin is measured.
+The two amplifier margins come from decks that build the broken loop from the
+cells' own subcircuits, so they are schematic figures. The averaging loop's
+gain at DC is slightly above one, because a fixed share
+of Iw is taken from the output device's current, so the loop gain is 0.5 to
+0.6 dB at DC and crosses unity between 347 and 482 Hz, where its margin is
+measured.
 
 4.1 Error before and after trim
 -------------------------------
@@ -239,16 +264,54 @@ crosses unity between 270 and 380 Hz, where its margin is measured.
 .. figure:: plots/core_error.png
 
    Core error after trim against Ix at Iw = 10 uA, from the core_error runs of
-   the sign-off (schematic). ``make plots`` draws it from that run's logs.
+   the sign-off of the first whole circuit (schematic). ``make plots`` draws
+   it from a sign-off run's logs; it was not redrawn for the present design,
+   because gnuplot is not installed on the machine that ran it. Section 4.1
+   gives the present figures.
 
-Before trim, at the middle code 16, the core error over Ix of 1 to 15 uA is 0.26
-to 0.40 uA over the three corners. After trim it is 0.08 to 0.16 uA. One code
-moves IOUT at the trim point by about 0.04 uA.
+The table below gives the core error over Ix of 1 to 15 uA at Iw = 10 uA
+before trim (at the middle code 16) and after it, with the largest step of
+IOUT per code near the code found. The figures come from ``signoff sim
+signoff/issrim.toml core_error`` on the extracted core, at each corner and in
+a fixed-seed mismatch run of 20 samples at tt, where every sample is trimmed
+at 27 C and 1.8 V.
 
-In a fixed-seed mismatch run of 20 samples at tt, 9 samples trim to a core
-error of 0.46 uA at worst. The other 11 cannot be trimmed, because the trimmed
-degeneration can only lower Iout and these samples leave Iout 0.20 to 1.75 uA
-under 22.5 uA at code 31. The mismatch row is therefore not met.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - 20 mismatch samples, tt
+   * - Core error at code 16, untrimmed (uA)
+     - 0.500
+     - 0.779
+     - 0.465
+     - 0.079 to 1.75
+   * - Core error after trim (uA)
+     - 0.088
+     - 0.148
+     - 0.141
+     - 0.074 to 0.607
+   * - Trim code found
+     - 20
+     - 20
+     - 20
+     - 1 to 28
+   * - Largest step of IOUT per code near that code (uA)
+     - 0.112
+     - 0.122
+     - 0.096
+     - 0.086 to 0.168
+
+Before trim, IOUT at the trim point (Ix = 15 uA) at code 16 spreads over the
+20 samples with a mean of -0.19 uA and a sigma of 0.88 uA about 22.5 uA, from
+-1.43 to +1.75 uA. After trim one sample (0.607 uA) lies just over the 0.6 uA
+limit of the mismatch row, which stays open. The largest contributors, each varied alone on the
+schematic with the drawn fingers, are the loop units and the Iout/2 copies,
+then the Iw mirrors.
 
 4.2 Start-up
 ------------
@@ -256,30 +319,66 @@ under 22.5 uA at code 31. The mismatch row is therefore not met.
 .. figure:: plots/startup.png
 
    IOUT after EN rises with a 25 mV peak 50 kHz input at code 16, from the
-   startup runs of the sign-off (schematic). The output overshoots while Iw
-   is still near the bleed level and settles from above.
+   startup runs of the sign-off of the first whole circuit (schematic), not
+   redrawn for the present design for the reason above. The output overshoots
+   while Iw is still near the bleed level and settles from above. The present
+   design settles in 330 us at tt, 389 us at ss_cold and 240 us at ff_hot at
+   the nominal part's code 20 (startup, extracted core).
 
 4.3 Untrimmed gain
 ------------------
 
 The trim does not act on the transconductance, so the absolute gain keeps its
-spread. For a DC input of 176.8 mV the output is 7.00 uA at tt, 6.62 uA at
-ss_cold and 7.47 uA at ff_hot (rms runs), which is 39.6, 37.4 and 42.2 uA/V, or
--6.4% to +5.6% from the nominal 40 uA/V.
+spread. For a DC input of 176.8 mV the output is 7.07 uA at tt, 6.69 uA at
+ss_cold and 7.55 uA at ff_hot (rms runs, extracted core), which is 40.0,
+37.8 and 42.7 uA/V against the nominal 40 uA/V. Over the 20 mismatch
+samples at tt (rms_low mismatch run), the gain has a mean of 40.3 uA/V and a
+sigma of 1.00 uA/V (2.5%), from 38.8 to 42.7 uA/V.
 
 4.4 Offset
 ----------
 
-Over 20 mismatch samples at tt, the ix offset of gm and rect for DC inputs of
-+176.8 and -176.8 mV is 0.05 uA on average with a sigma of 0.18 uA (``make
-offset``, schematic). Against the worse DC polarity this alone reaches 4.3%
-in the worst sample, and 6 of the 20 samples exceed 3%. The macro has no offset
-null yet.
+Before the null, the ix offset of gm and rect over 20 mismatch samples at tt
+has a sigma of 0.18 uA, which reaches 4.3% against the worse DC polarity in
+the worst sample. The dominant groups are the gm tail mirror, the rect input
+mirror, the input pair and the class-B mirrors, none of them alone. After the
+null the sigma is 0.005 uA and the worst sample 0.15% (``make offset``,
+schematic). With each sample trimmed and nulled, the RMS error at 35 kHz and
+250 mV peak is at most 0.95% over the 20 samples (rms_low mismatch run,
+extracted core).
 
+4.5 Limits of use
+-----------------
 
-5 Area
-======
+Three figures of the specification are not met. One of the 20 mismatch
+samples keeps 0.607 uA of core error after trim against 0.6 uA (section 4.1).
+A 25 mV peak sine at 500 kHz
+reads 12.2% low at tt and 17.8% low at ss_cold, because the signal
+current charges the rectifier's input node while both halves are off, and that
+charge never reaches the core (rect_small: 11.8% of the mean lost at 1 uA peak
+at tt). Signals whose crest factor is well above that of a sine read high:
+twelve in-phase tones of 250 mV total peak read 12.5% high at tt. All three
+stand open in the sign-off's pending list.
 
-The core is not drawn yet, so no area is reported. The 40 pF filter capacitor
-(32 MIM units of 25 by 25 um) and about 13,000 squares of res_high_po in the
-filter resistor will dominate it.
+5 Layout and area
+=================
+
+.. figure:: plots/core_layout.png
+
+   The drawn core (Magic, from the kit's device generators), drawn layers only,
+   by ``layout/plot.py``.
+
+The core is drawn in five rows: the nfet mirrors, trimmed devices and
+amplifier input pair at the bottom, then the translinear loop in common
+centroid with dummies over deep n-well (its upper devices in their own
+p-wells, with source-body ties), the Iout/2 copies and half of the Iw pfet
+mirror units, the other half, and at the top the output copies, cascodes, the
+amplifier's compensation capacitor and the resistor array in which RL and the
+copies' source resistors are interdigitated units. Every port is labelled on
+metal. The drawn core measures 339 by 165 um, and the sign-off reports an area
+of 54,031 um² (``signoff run signoff/core.toml``). It passes the kit's DRC,
+netgen's LVS and the capacitance extraction.
+
+The rest of the macro stays schematic. The 40 pF filter capacitor (32 MIM units
+of 25 by 25 um) and about 13,000 squares of res_high_po in the filter resistor
+will add most of the macro's remaining area.

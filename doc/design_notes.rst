@@ -54,6 +54,21 @@ come from the schematic and from the block bench named in the note.
     its own p-well with its body on its source (VGS of 0.42 V at tt), and the
     unit grew to 6.5 kOhm, for a range of about 0.43 to 0.94 V at tt.
 
+2.3 Equal string units gave steps that grew along the code
+    The trimmed device's conductance follows vc, so its drop, and with it Iout,
+    moves hyperbolically with the code. Equal units gave steps of a few tens of
+    nA at one end of a span wide enough for the mismatch samples and well over
+    0.2 uA at the other. The units are now tapered from 1.77 to 13.92 um of
+    length, so the step of Iout per code at the trim point stays near 0.11 to
+    0.17 uA over the codes that samples take (step_max_ua of core_error).
+
+2.4 The offset DAC's fingered units left the model's valid range
+    The offset DAC's bits were first written as one device of 2 to 16 fingers of
+    the 1.5 um unit. At ss and -20 C ngspice's fingered form of such a narrow
+    device stopped the operating point (BSIM4 Pclm negative), which a bench that
+    starts at 27 C and then cools does not show. The bits are now repeated
+    units, each with its own mismatch draw.
+
 3 Signal front end
 ==================
 
@@ -108,6 +123,28 @@ come from the schematic and from the block bench named in the note.
     Three gm and rect chains on one set of bias sources read Gm as 28 uA/V.
     Each chain now has its own bias.
 
+3.12 The gain trim could not see the signal path's offset
+    The ix offset of gm and rect had a sigma of 0.18 uA over 20 mismatch
+    samples, up to 4.3% against the worse DC polarity (make offset, tt). The one
+    group at a time run gave the gm tails 0.117 uA, the rect input mirror
+    0.099 uA, the input pair 0.075 uA and the class-B mirrors 0.069 uA, so no
+    cheap device dominated: a sigma of 0.04 uA by area alone needs about
+    twenty times the area of all four groups. A signed
+    6-bit current DAC at the rect input, fed from the gm tail bias, is nulled
+    at production test with DC inputs of both polarities; the residual sigma
+    is 0.005 uA (make offset, tt, schematic).
+
+3.13 The rectifier lost small signals in its dead zone
+    At 1 uA peak and 500 kHz the signal current charges the rect input node
+    while both halves are off, and that charge never reaches ix (rect_small:
+    11.8% of the mean lost at tt, 19.0% at ss_cold). Three changes were tried
+    against rms_small: cascoded class-B sinks, which lost loop margin; narrower
+    sinks, which left both halves on under mismatch; and a lower gate-stack
+    ratio, which compressed large signals. None met the rms_small rows, and
+    none was kept; filtering in the output mirror is not tried yet. The compensation capacitor went
+    from 1.8 to 1.5 pF, the least that keeps 45 degrees at ff_hot
+    (rect_loop); the rms_small rows stay open with their figures.
+
 4 Core
 ======
 
@@ -159,8 +196,8 @@ come from the schematic and from the block bench named in the note.
 4.9 The pfet trim drifted with temperature
     Near threshold the pfet's resistance drifted far more than the loop
     devices'. The nfet degeneration, whose gate follows the vs stack and so the
-    lvt threshold, tracks the loop, and a fixed 1.8% short Iout/2 copy carries
-    the part of the correction that need not be trimmed.
+    lvt threshold, tracks the loop, and a fixed ratio in the Iout/2 copy
+    carries the part of the correction that need not be trimmed (see 4.13).
 
 4.10 The Iw switch dropped 0.3 V
     An nfet of W/L = 2/1 in the Iw path dropped 0.3 V at 15 to 20 uA at
@@ -177,6 +214,113 @@ come from the schematic and from the block bench named in the note.
     low enough to take M1's cascode out of saturation. The core error jumped from
     0.01 uA at Ix = 14 uA to 0.45 uA at 15 uA (core_error, ss_cold). RL and each
     copy's source resistor are now two units (13.3 kOhm), which gives 0.12 uA.
+
+4.13 Half the mismatch samples could not be trimmed
+    The degeneration could only lower Iout, and 32 codes of 0.04 uA spanned
+    1.3 uA against an untrimmed spread near 0.8 uA sigma centred about 0.5 uA
+    below the nominal part: 11 of 20 samples stayed 0.20 to 1.75 uA low at
+    code 31. The one group at a time run at the trim point (tcl/mismatch.tcl,
+    20 samples, tt, schematic) named the contributors: the Iw nfet mirror
+    (0.69 uA sigma), the loop units (0.61 uA at W/L = 8/4), the Iout/2 copies
+    (0.54 uA), the Iw pfet mirrors (0.39 uA), the output amplifier (0.115 uA)
+    and the resistors (0.058 uA); the trimmed device, the cascodes and the
+    copies' resistors gave almost nothing. The Iw mirrors went to units of
+    20/16 (nfet, later 10/8, see 4.21) and 160/2 (pfet), a fixed ratio in the Iout/2 copy centres
+    the range, and the string was widened and tapered
+    (2.3).
+
+4.14 Larger loop units slowed the 500 kHz response
+    Loop units of 16/8 halved the loop's mismatch but read a 500 kHz sine 9.5%
+    off, and 12/6 1.1%, against 0.19% for 8/4 (rms, tt, schematic). The units
+    stay at 8/4 and their spread is left to the trim.
+
+4.15 Amplifier tops of another length than their bias diode latched
+    The output amplifier's pfet tops took their gate from the ibcn diode but
+    had another length, so their current did not follow the diode's and the
+    amplifier could latch at a rail. The tops are now 10/4, the diode's
+    length.
+
+4.16 The vs stack moved with the supply
+    Its source was a copy of the ibcn diode that left saturation at ss_cold,
+    so vs, and vc with it, followed VDD. A pfet diode of 80/4 in weak
+    inversion, fed by a cascoded nfet copy, now sources the stack and stays
+    saturated with its drain 0.2 V below VDD at ss_cold.
+
+4.17 Unequal cascode densities moved the copy ratios with the supply
+    The core feeds its Iout/2 copy back into the loop's upper node, so an error
+    of a branch there returns about four times larger. The Iout/2 copy's
+    cascode carried 6.8% more current than the replica's at the same width,
+    and the Iw copies' cascode 54% more at 1.5 times the width; the mirror
+    drains then sat 3 to 5 mV apart, and Iout fell 0.11 uA from 1.8 to 1.62 V
+    (operating point, ss, 27 C, Ix 15 uA). Each cascode now has the width ratio
+    of its current, which brings the drains within 1.5 mV but leaves most of
+    the supply slope, whose source is vs (4.18).
+
+4.18 The trimmed device near threshold drifted at ss_cold
+    After the drawn fingers entered the schematic (5.5), the trimmed device ran
+    0.09 V above threshold at ss_cold and its resistance grew in the cold: the
+    core error at ss_cold reached 0.43 uA with the code found at 27 C. Part of
+    the drop is the supply. The bias cell's reference and the vs copy move vs,
+    and vc with it, by about 2 mV from 1.62 to 1.8 V, which the loop's
+    feedback turns into 0.1 uA at the trim point. A narrower trimmed device
+    (24 um) runs further above threshold at its null, and a wider trim DAC
+    follower (20/2) gives vc a temperature slope that offsets the supply slope
+    at both ends, where cold goes with a low supply and hot with a high one.
+    The string went to 1.35 times its lengths to keep the steps near 0.14 uA.
+    The candidates were compared with operating points at the trimmed code
+    (ss and ff, Ix 10 to 15 uA) before the full runs.
+
+4.19 Twelve in-phase tones read high
+    Not mended. On the present design with the drawn core, twelve in-phase
+    tones of 250 mV total peak read 12.5% high at 40 to 480 kHz and 7.7% high
+    at 4 to 48 kHz (crest bench at tt, and the same bench with its tones moved
+    to 4 to 48 kHz, extracted), against 16% and 10% on the first circuit. The
+    loop then runs near Iw = 2 uA with Ix/Iw swinging from 0 to 4.9, in
+    moderate inversion, where the fixed corrections set at Iw = 10 uA do not
+    hold, and Iout peaks near 49 uA, twice the trim point's current.
+
+4.20 A larger Iout/2 copy slowed the 500 kHz response
+    On the drawn-finger schematic the Iout/2 copies (0.54 uA sigma) and the
+    loop units (0.56 uA) set the spread at the trim point, then the Iw pfet
+    mirrors (0.29 uA), the Iw nfet mirrors (0.13 uA) and the amplifier
+    (0.065 uA) (tcl/mismatch.tcl, code 20, tt). Copies of 160/2 read a 500 kHz
+    sine 2.87% off with the 10 uA follower and 2.03% with 30 uA, and 6.2% with
+    loop units of 12/6 added (rms, tt, schematic). The copies are now
+    113.1/1.41 with a 20 uA follower, which reads 0.06%, and the Iw pfet
+    mirrors, which carry only the filtered Iw, went to 320/4.
+
+4.21 A large Iw mirror slowed the start from the bleed
+    At enable Iw starts from the 32 nA bleed, which alone charges the gates of
+    the Iw nfet mirror. Units of 20/16 put about 1,900 um² of gate on that node,
+    and the start-up grew from 360 to 459 us at ss_cold and to 409 us at tt
+    (startup, extracted core), over the 400 us limit. Units of 10/8 give 380 us
+    at ss_cold and 330 us at tt (startup, extracted core). By area this group's
+    share of the spread at the trim point doubles from the 0.13 uA measured
+    at 20/16; the mismatch run of the final core is in the datasheet.
+
+4.22 One mismatch sample stays just over the core error limit
+    Not mended. The mismatch row was attempted five times, each judged on the
+    whole sweep of 20 fixed-seed samples at tt (core_error):
+
+    1. One-finger schematic, contributors upsized and the range tapered and
+       centred: every sample trimmed, worst 0.53 uA (schematic).
+    2. The drawn fingers in the schematic and the layout: 18 of 20 trimmed,
+       worst 0.64 uA (extracted).
+    3. A narrower trimmed device and a longer string: 18 of 20, worst 0.65 uA
+       (extracted).
+    4. Iout/2 copies of 113.1/1.41, Iw pfet mirrors of 320/4, a trimmed device
+       of 24 um and a follower of 20/2: every sample trimmed, worst 0.46 uA
+       (extracted), but the start-up then missed its limit (4.21).
+    5. Iw nfet units of 10/8 for the start-up and the copy ratio moved to
+       centre the codes: every sample trims (codes 1 to 28), worst 0.607 uA in
+       sample 15 against 0.6 uA (extracted).
+
+    Sample 15 is 1.07 uA high before trim, and its error after trim peaks at
+    10 to 11 uA, where a loop threshold offset, which moves Iout about as Ix,
+    and the trimmed drop, which grows about as Ix cubed, part most. The loop
+    units and the Iout/2 copies set most of the spread, and neither can grow
+    without slowing the 500 kHz response (4.14, 4.20); the Iw nfet mirror
+    cannot grow without slowing the start (4.21).
 
 5 Benches
 =========
@@ -198,3 +342,35 @@ come from the schematic and from the block bench named in the note.
     operating point. The session treated the first warning as a failed run. It
     now accepts the warning only where a later stepping completed, and still
     fails on an operating point that falls back to a transient one.
+
+5.4 Benches ran on a layout older than the schematic
+    Once the core has its layout key, every bench of the macro simulates the
+    extracted core from build/layout, so a schematic change does nothing until
+    ``make layout`` has run again. Design runs use ``--schematic``, and the
+    drawn core is rebuilt before any extracted figure is taken.
+
+5.5 A schematic of one-finger devices did not predict the drawn core
+    The first extracted core took code 23 where the schematic took 19, with
+    0.84 uA of untrimmed error at code 16 instead of 0.35 uA (core_error, tt).
+    ngspice's models treat a device of nf fingers as W/nf wide, and the drawn
+    Iout/2 copy had four fingers of 21.16 um against the unit's five of 16 um.
+    Every fingered device of the core now carries its drawn nf in the
+    schematic, which then gives the extracted figures, and the copy is drawn in
+    five fingers as the unit is.
+
+6 Layout
+========
+
+6.1 Gate contacts blocked the straps of short devices
+    Below L = 0.26 um the kit's generator alternates gate contacts top and
+    bottom, which blocked the drain and source straps. min_allc 0 keeps them
+    all at the bottom.
+
+6.2 Magic refused two equal cells on one spot
+    Each device is generated at its own staging place and then moved into its
+    row.
+
+6.3 netgen read the schematic's comments as devices
+    netgen reads no inline comments, and Magic names a resistor of the kit's
+    1.41 um width after that width. ``make layout`` strips the comments and
+    renames the resistor in a copy of the schematic before LVS.

@@ -11,9 +11,10 @@ Issrim design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below is given with its failing case,
-its severity, the fix taken and the bench or test that covers it. Figures are
-from the schematic, from ``signoff run signoff/issrim.toml`` unless another run
-is named.
+its severity, the fix taken and the bench or test that covers it. Figures in
+this section and the next are from the schematic of the first whole circuit,
+from ``signoff run signoff/issrim.toml`` unless another run is named; sections
+3 and 4 give the present figures.
 
 .. list-table::
    :header-rows: 1
@@ -123,23 +124,146 @@ schematic in the shortest form that shows it, and each held.
        and which the trim at IXT cannot see.
      - make offset, 20 mismatch samples at tt: sigma 0.18 uA, worst 4.3%
        against the worse polarity, 6 of 20 samples over 3% from offset alone.
-     - Open. The offset null between gm and rect is not built, and an rms row
-       held to 3% in a fixed-seed mismatch run comes with it (signoff/pending,
-       offset_null).
+     - Closed by the offset DAC and its null (finding F2 below).
    * - S2
      - Twelve in-phase tones of 250 mV peak have a crest factor of 4.9, so Iout
        peaks near 49 uA with Iw near 2 uA, beyond what sines exercise.
      - crest bench: 16.1% at tt, 18.7% at ss_cold, reading high against DC.
-     - Open, kept as the crest_error row (signoff/pending). The model must
-       carry the core's limits when it is built.
+     - Open, kept as the crest_error row (finding F4 below).
    * - S3
      - A 25 mV peak sine runs the loop near Iw = 0.7 uA, where the devices
        leave square law and the ix offset weighs ten times more.
      - rms_small bench: 11.6% at tt, 17.2% at ss_cold, reading low against DC.
-     - Open, kept as the rms_small rows (signoff/pending).
+     - Open, kept as the rms_small rows (finding F3 below).
    * - S4
      - After a 10 us EN-low pulse vf is still charged, so READY rises at 400 us
        with the output about 60% high after a large-to-small input step.
      - Not run: the control logic is not built.
      - Not built yet. The rule (EN held low at least 1 ms after every disable)
        and its test stand in the logic item of signoff/pending.
+
+3 Findings on the first whole circuit
+=====================================
+
+The first whole converter was measured on a clean clone with CI and with the
+converter bench at tt. Each finding is listed below with its failing case, its
+severity, the fix and the run that now covers it. Figures marked extracted
+come from runs on the drawn core (``signoff sim signoff/issrim.toml BENCH``),
+the others from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - F1
+     - 11 of 20 mismatch samples could not be trimmed, and the trimmed ones
+       reached 0.46 uA of core error.
+     - serious
+     - Contributors upsized after a one-group-at-a-time run where the
+       500 kHz response allowed, a fixed ratio in the Iout/2 copy that centres
+       the range, a tapered string, and a trimmed device further above
+       threshold (design notes 2.3, 4.13, 4.18, 4.20).
+     - core_error_mismatch, extracted: every one of the 20 samples trims,
+       codes 1 to 28, and the nominal part takes code 20; the worst sample
+       keeps 0.607 uA against 0.6 uA. Open after five recorded attempts
+       (design notes 4.22, signoff/pending).
+   * - F2
+     - The ix offset of gm and rect reached 4.3% against the worse polarity,
+       with 6 of 20 samples over 3%.
+     - serious
+     - Signed 6-bit offset DAC at the rect input, nulled at production test
+       with DC inputs of both polarities (design notes 3.12).
+     - make offset: sigma 0.183 uA before and 0.005 uA after the null
+       (schematic); rms_low_error_mismatch, extracted: at most 0.95% over the 20 samples, each trimmed and nulled, against 3%. Met.
+   * - F3
+     - A 25 mV peak sine at 500 kHz read 11.6% low at tt and 17.2% at
+       ss_cold.
+     - serious
+     - Measured on the rect alone (rect_small); three changes tried and none
+       kept (design notes 3.13).
+     - rect_small at tt: 11.8% of the mean lost at 500 kHz, 7.7% at 35 kHz;
+       rms_small, extracted: 12.2% at tt, 17.8% at ss_cold, 7.2% at ff_hot. Open (signoff/pending).
+   * - F4
+     - Twelve in-phase tones of 250 mV peak read 10% high at 4 to 48 kHz and
+       16% high at 40 to 480 kHz.
+     - serious
+     - Not part of this revision; the diagnosis is repeated on the present
+       design (design notes 4.19).
+     - crest at tt, extracted: 12.5% high at 40 to 480 kHz, 7.7% high at 4 to
+       48 kHz. Open (signoff/pending).
+   * - F5
+     - The datasheet described 1:4 input dividers where gm divides 1:3.
+     - minor
+     - Datasheet section 1 corrected.
+     - Read against spice/gm.spice.
+   * - F6
+     - Start-up ran at code 16 while the nominal part takes another code.
+     - minor
+     - The startup, loop, noise and power-down benches run at the nominal
+       part's code 20; the start-up had grown past its limit with a large Iw
+       mirror, which was shrunk (design notes 4.21).
+     - startup at ss_cold, extracted: 389 us against 400 us (330 us at tt, 240 us at ff_hot). Met.
+
+4 Cases of the review of the revised plan
+=========================================
+
+The revised plan was read again after the first circuit had run. The cases
+below were each run on the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - V1
+     - A one-point trim cannot absorb a wide spread, because the trimmed drop
+       grows as Ix cubed while a loop offset moves Iout about as Ix.
+     - serious
+     - The spread was cut by area where the 500 kHz response allowed (the
+       loop units could not grow, design notes 4.14 and 4.20), which brought
+       the sigma at the trim point to 0.88 uA, and the range was centred on
+       the spread.
+     - core_error_mismatch over the whole sweep, extracted: worst sample
+       0.607 uA against 0.6 uA, the other 19 within 0.53 uA. Open.
+   * - V2
+     - Equal string units give steps that grow along the code.
+     - serious
+     - Tapered string units.
+     - step_max_ua of core_error at every corner, extracted: 0.112 uA at tt,
+       0.122 uA at ss_cold, 0.096 uA at ff_hot; 0.086 to 0.168 uA over the
+       20 mismatch samples.
+   * - V3
+     - An offset sigma of 0.057 uA leaves too little of the 3% for the rest.
+     - serious
+     - Offset DAC and null, residual sigma 0.005 uA.
+     - rms_low_error_mismatch, extracted: at most 0.95% over the 20 samples, each trimmed and nulled, against 3%. Met.
+   * - V4
+     - The small-signal loss is charge lost in the rectifier's dead zone, not
+       a late start.
+     - serious
+     - Measured on the rect alone at 1 uA peak; no change met the rows.
+     - rect_small, which holds the rect alone without the offset DAC's load:
+       11.8% of the mean lost at 500 kHz at tt and 19.0% at ss_cold; the
+       rms_small rows, with the whole macro. Open.
+   * - V5
+     - The crest-factor error follows Ix/Iw and Iout peaks near 49 uA.
+     - serious
+     - Not part of this revision.
+     - crest, extracted: 12.5% at tt, 14.9% at ss_cold. Open.
+   * - V6
+     - The output amplifier's offset enters IOUT in TEST mode as Vos/Rs, and
+       it is the largest noise term.
+     - minor
+     - The drawn core holds the amplifier, RL and both copies with their
+       source resistors.
+     - core_error and noise on the extracted core: core_error 0.088 uA at
+       tt, 0.148 uA at ss_cold, 0.141 uA at ff_hot; noise 1.65 nA at tt, 1.88 nA at ff_hot against 20 nA.

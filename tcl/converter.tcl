@@ -132,11 +132,7 @@ proc converter::set_code {sessionName code} {
 
 proc converter::set_offset {sessionName code} {
     upvar 1 $sessionName session
-    set commands {}
-    foreach level [trim::offset_levels $code [dict get $session vdd]] bit {5 4 3 2 1 0} {
-        lappend commands "alter vofs$bit dc=$level"
-    }
-    spice::command session [join $commands "\n"]
+    spice::command session [trim::offset_alters $code [dict get $session vdd]]
     dict set session offset_code $code
 }
 
@@ -169,11 +165,7 @@ proc converter::test_point {sessionName ix_ua} {
 # residual at the trim point for one code (the search's plant)
 proc converter::trim_residual {sessionName code} {
     upvar #0 $sessionName session
-    variable ix_trim_ua
-    variable iw_test_ua
-    converter::set_code session $code
-    set target [expr {$ix_trim_ua * $ix_trim_ua / $iw_test_ua}]
-    return [expr {[converter::test_point session $ix_trim_ua] - $target}]
+    return [converter::residual_at session $code]
 }
 
 # trim point residual at one code, at the present condition
@@ -190,7 +182,7 @@ proc converter::trim_step {sessionName code residual} {
     upvar 1 $sessionName session
     set step 0.0
     foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
-        if {$neighbour < 0 || $neighbour > 31} {
+        if {$neighbour < 0 || $neighbour >= (1 << $trim::bits)} {
             continue
         }
         set step [expr {max($step, abs([converter::residual_at session $neighbour] - $residual))}]
@@ -257,7 +249,6 @@ proc converter::start {folder header netlist {tones 500k} {peak 0.25}} {
 proc converter::core_error {folder header netlist temp vdd} {
     variable sweep_ua
     variable iw_test_ua
-    variable ix_trim_ua
     variable trim_temp
     variable trim_vdd
     set session [converter::start $folder $header $netlist]
@@ -284,9 +275,8 @@ proc converter::core_error {folder header netlist temp vdd} {
             converter::condition session $trim_temp $trim_vdd
         }
 
-        converter::set_code session $code
         converter::set_test session 1
-        set again [expr {[converter::test_point session $ix_trim_ua] - $ix_trim_ua * $ix_trim_ua / $iw_test_ua}]
+        set again [converter::residual_at session $code]
         dict set figures repeat_na [expr {abs($again - $residual) * 1000.0}]
     } finally {
         spice::close_session session

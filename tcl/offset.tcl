@@ -84,11 +84,7 @@ proc offset::write_cells {path chosen} {
 proc offset::set_code {sessionName code} {
     upvar 1 $sessionName session
     variable vdd
-    set commands {}
-    foreach level [trim::offset_levels $code $vdd] bit {5 4 3 2 1 0} {
-        lappend commands "alter vofs$bit dc=$level"
-    }
-    spice::command session [join $commands "\n"]
+    spice::command session [trim::offset_alters $code $vdd]
 }
 
 # ix in uA for DC inputs of both polarities

@@ -17,16 +17,22 @@ namespace eval trim {
     variable offset_direction 1
 }
 
-# search from the MSB down, then keep the better of the two bracketing codes
-# plant: command prefix returning the residual (uA) for a code
-proc trim::search {plant {direction {}}} {
-    variable bits
+# the given direction, or the design's where none is given
+proc trim::direction_or {direction default} {
     if {$direction eq {}} {
-        set direction $trim::direction
+        set direction $default
     }
     if {$direction != 1 && $direction != -1} {
         error "direction must be 1 or -1, not $direction"
     }
+    return $direction
+}
+
+# search from the MSB down, then keep the better of the two bracketing codes
+# plant: command prefix returning the residual (uA) for a code
+proc trim::search {plant {direction {}}} {
+    variable bits
+    set direction [trim::direction_or $direction $trim::direction]
     set top [expr {(1 << $bits) - 1}]
     set residuals [dict create]
 
@@ -90,12 +96,7 @@ proc trim::levels {code vdd} {
 # plant: command prefix returning the residual (uA) for a signed code
 proc trim::null {plant {direction {}}} {
     variable offset_bits
-    if {$direction eq {}} {
-        set direction $trim::offset_direction
-    }
-    if {$direction != 1 && $direction != -1} {
-        error "direction must be 1 or -1, not $direction"
-    }
+    set direction [trim::direction_or $direction $trim::offset_direction]
     set top [expr {(1 << $offset_bits) - 1}]
     set residuals [dict create]
 
@@ -144,4 +145,16 @@ proc trim::offset_levels {code vdd} {
         lappend levels [expr {(($magnitude >> $bit) & 1) ? $vdd : 0.0}]
     }
     return $levels
+}
+
+# signed code as alter commands for the decks' sources vofs5 (sign) to vofs0
+proc trim::offset_alters {code vdd} {
+    variable offset_bits
+    set commands {}
+    set bit $offset_bits
+    foreach level [trim::offset_levels $code $vdd] {
+        lappend commands "alter vofs$bit dc=$level"
+        incr bit -1
+    }
+    return [join $commands "\n"]
 }

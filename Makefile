@@ -10,11 +10,12 @@ BUILD  ?= build
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 NETGEN  ?= netgen
+IVERILOG ?= iverilog
 MAGIC   ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim trim unit signoff test layout model offset plots clean
+.PHONY: sim trim unit signoff test layout rtl model offset plots clean
 
 # whole converter at one condition
 sim:
@@ -35,7 +36,7 @@ signoff:
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: unit layout signoff
+test: unit rtl layout signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -59,6 +60,11 @@ layout:
 		&& ! grep -q "Property errors were found" $(LAYOUT)/lvs.txt \
 		|| { echo "make layout: LVS fails, see $(LAYOUT)/lvs.txt"; exit 1; }
 	@echo "make layout: DRC and LVS clean; $(LAYOUT)/core.gds, $(LAYOUT)/core_pex.spice"
+
+# control logic compiled for Icarus, as ngspice's d_cosim loads it
+rtl:
+	@mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -g2012 -Wall -o $(BUILD)/rtl/issrim_ctl rtl/issrim_ctl.sv
 
 model:
 	@echo "make model: the real-number model is not built yet (listed in signoff/pending)"; exit 1

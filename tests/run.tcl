@@ -6,6 +6,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root tcl converter.tcl]
+source [file join $root tcl reports.tcl]
 
 set passed 0
 set failed 0
@@ -363,6 +364,70 @@ check "garbled waveform fails" {
 }
 check "missing waveform fails" {
     expect_error {measure::read_table [file join $cases no_such.dat]} {missing}
+}
+
+# ---------------------------------------------------------------------------
+# flow reports and logic runs
+# ---------------------------------------------------------------------------
+
+proc case_text {name} {
+    return [reports::read_text [file join $::cases $name]]
+}
+
+check "clean routing DRC report counts none" {
+    expect_equal [reports::drc_count [case_text flow_drc_clean.rpt]] 0
+}
+check "routing DRC report with three violations" {
+    expect_equal [reports::drc_count [case_text flow_drc_three.rpt]] 3
+}
+check "garbled routing DRC report fails" {
+    expect_error {reports::drc_count [case_text flow_drc_garbled.rpt]} {unread line}
+}
+check "missing routing DRC report fails" {
+    expect_error {reports::read_text [file join $cases no_such.rpt]} {no report}
+}
+check "clean routing log counts no antenna violation" {
+    expect_equal [reports::antenna_count [case_text flow_route_clean.log]] 0
+}
+check "antenna count is the last check of the log" {
+    expect_equal [reports::antenna_count [case_text flow_route_antenna.log]] 2
+}
+check "routing log without an antenna check fails" {
+    expect_error {reports::antenna_count [case_text flow_route_stopped.log]} {no antenna check}
+}
+check "setup worse than hold" {
+    expect_equal [reports::worst_slack [case_text flow_timing_setup_worse.log]] -0.3125 1e-9
+}
+check "hold worse than setup" {
+    expect_equal [reports::worst_slack [case_text flow_timing_hold_worse.log]] 0.1989 1e-9
+}
+check "cells and area of the timing run" {
+    expect_equal [reports::figure [case_text flow_timing_hold_worse.log] cells] 220
+    expect_equal [reports::figure [case_text flow_timing_hold_worse.log] area_um2] 2518.7 1e-9
+}
+check "timing run without a hold slack fails" {
+    expect_error {reports::worst_slack [case_text flow_timing_no_hold.log]} {0 values of hold_ns}
+}
+check "timing run with a slack that is not a number fails" {
+    expect_error {reports::worst_slack [case_text flow_timing_garbled.log]} {not a number}
+}
+check "timing run with no timed path fails" {
+    expect_error {reports::worst_slack [case_text flow_timing_untimed.log]} {no setup path}
+}
+check "logic run with its figures" {
+    set values [reports::logic_run [case_text logic_reset_good.log] {unknown_outputs failures checks}]
+    if {$values ne {1 2 90}} {
+        error "got $values"
+    }
+}
+check "logic run that ended early fails" {
+    expect_error {reports::logic_run [case_text logic_bench_early.log] {failures checks}} {ended early}
+}
+check "logic run with a garbled count fails" {
+    expect_error {reports::logic_run [case_text logic_bench_garbled.log] {failures checks}} {not a number}
+}
+check "logic run without a figure fails" {
+    expect_error {reports::logic_run [case_text logic_bench_garbled.log] {checks unknown_outputs}} {0 values of unknown_outputs}
 }
 
 puts "$passed passed, $failed failed"

@@ -86,3 +86,18 @@ plots:
 crossings:
 	@test -n "$(PDK_ROOT)" || { echo "make crossings: PDK_ROOT is not set"; exit 1; }
 	SIGNOFF="$(SIGNOFF)" $(TCLSH) tcl/crossings.tcl
+
+# ---------------------------------------------------------------------------
+# control logic
+# ---------------------------------------------------------------------------
+
+.PHONY: logic flow
+
+# reset test and the bench around the real-number model, in Icarus
+logic:
+	$(TCLSH) tcl/logic.tcl
+
+# stock OpenROAD flow under build/flow, timed at the slow and the fast corner
+flow:
+	@test -n "$(FLOW_HOME)" || { echo "make flow: FLOW_HOME is not set"; exit 1; }
+	$(TCLSH) flow/run.tcl

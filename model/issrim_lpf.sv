@@ -1,0 +1,49 @@
+// ---------------------------------------------------------------------------
+// issrim_lpf.sv   averaging filter and output copies, real-number model
+// ---------------------------------------------------------------------------
+
+`ifndef ISSRIM_LPF_SV
+`define ISSRIM_LPF_SV
+`timescale 1ns/1ps
+
+// tau dvf/dt = vl - vf, vl = VDD - RL iout
+// iw = (VDD - vf)/RL + i_bleed, IOUT = (VDD - vf)/RL
+// The capacitor sits between vf and VDD, so its voltage VDD - vf is the state:
+// it starts empty at power-up, as the circuit's does. With EN low the core
+// carries no current, so vl sits at VDD and vf relaxes toward it, while the
+// copies are off.
+module issrim_lpf #(
+    parameter real STEP_NS = 5.0,
+    parameter real TAU     = `ISSRIM_LPF_TAU,     // s
+    parameter real RL      = `ISSRIM_LPF_RL,      // Ohm
+    parameter real I_BLEED = `ISSRIM_LPF_I_BLEED  // A, at IBIAS = 10 uA
+) (
+    input  real  vdd,     // V
+    input  real  iout,    // A, core output
+    input  real  ibias,   // A
+    input  logic on,
+    output real  vf,      // V
+    output real  iw,      // A, Iw return with the bleed
+    output real  icopy    // A, IOUT
+);
+    real vl;
+    real across = 0.0;   // V, VDD - vf
+    real dt;
+
+    initial begin
+        vf = 0.0;
+        iw = 0.0;
+        icopy = 0.0;
+    end
+
+    always #(STEP_NS) begin
+        dt = STEP_NS * 1e-9;
+        vl = vdd - RL * ((on === 1'b1) ? iout : 0.0);
+        across = across + ((vdd - vl) - across) * (1.0 - $exp(-dt / TAU));
+        vf = vdd - across;
+        iw = (vdd - vf) / RL + I_BLEED * ibias / 10e-6;
+        icopy = (on === 1'b1) ? (vdd - vf) / RL : 0.0;
+    end
+endmodule
+
+`endif

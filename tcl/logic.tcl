@@ -34,8 +34,7 @@ if {[catch {
     set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build logic]}]
     file mkdir $folder
     set control [need [file join $root rtl issrim_ctl.sv]]
-    need [file join $root model issrim_model.sv]
-    set models [glob -directory [file join $root model] *.sv]
+    set model   [need [file join $root model issrim_model.sv]]
 
     # reset test
     set program [file join $folder reset]
@@ -45,10 +44,10 @@ if {[catch {
     lassign [reports::logic_run $text {unknown_outputs failures checks}] unknown reset_failures reset_checks
     puts stderr [excerpt $text {^FAIL.*$}]
 
-    # bench around the model
+    # bench around the model, which includes its blocks by paths from the root
     set program [file join $folder bench]
-    run_logged [file join $folder bench_compile.log] iverilog -g2012 -o $program -s logic_bench \
-        $control {*}$models [need [file join $root benches logic bench.sv]]
+    run_logged [file join $folder bench_compile.log] iverilog -g2012 -I $root -o $program -s logic_bench \
+        $control $model [need [file join $root benches logic bench.sv]]
     set text [run_logged [file join $folder bench.log] vvp -n $program]
     lassign [reports::logic_run $text {failures checks}] bench_failures bench_checks
     puts stderr [excerpt $text {^(?:FAIL|segment).*$}]

@@ -283,7 +283,7 @@ module logic_bench;
     // sequence
     // ---------------------------------------------------------------------
 
-    localparam real HOLD_US = 2000.0;
+    localparam real HOLD_US = 1500.0;
 
     longint mark;
     int     falls_before;

@@ -374,3 +374,36 @@ come from the schematic and from the block bench named in the note.
     netgen reads no inline comments, and Magic names a resistor of the kit's
     1.41 um width after that width. ``make layout`` strips the comments and
     renames the resistor in a copy of the schematic before LVS.
+
+7 Control logic and flow
+========================
+
+The figures below come from ``signoff sim signoff/issrim.toml logic --corner
+tt`` and ``signoff sim signoff/issrim.toml flow --corner tt``. The logic bench
+drives the real-number model at its typical parameters, and the flow figures
+come from the routed block at the standard cells' slow (ss, -40 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty, each loaded alone with a 5% derate.
+
+7.1 Icarus read every concatenation as unknown
+    Icarus 13 returns 1 for ``$isunknown`` of a concatenation even where every
+    bit is known, so the first logic bench failed every sample. The bench now
+    gathers the outputs on a wire and tests them by parity, and the reset test
+    compares each bit with 0 and 1.
+
+7.2 Hold repair filled the block with delay cells
+    With the 0.25 ns clock uncertainty applied to hold as well as setup and a
+    hold margin of 0.2 ns, the flow placed 40 delay cells, mostly on the
+    synchronised reset that clears every register (a removal check against the
+    same clock), and the block took 220 cells and 2,519 um² at 77% of the core.
+    Hold now carries 0.1 ns of uncertainty and the flow a 0.1 ns margin. Three
+    delay cells remain, and the block takes 182 cells and 2,137 um² (fill and
+    taps excluded), with 0.600 ns of worst slack at the slow corner and
+    0.110 ns at the fast corner, both on hold.
+
+7.3 The model bench cannot see a short off time at tt
+    The planted fault that sizes the shared counter for the READY count alone
+    cuts the off time to 7,808 cycles (488 us). In the model the filter then
+    keeps about 6% of the trim point's 22.5 uA at the next start, and IOUT
+    still enters the 5% band before READY rises (1.6% at worst after the TEST
+    exit). The bench therefore checks every off time and every READY count to
+    the cycle, and it catches the fault there (five failures).

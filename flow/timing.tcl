@@ -16,8 +16,8 @@ read_db      $results/6_final.odb
 read_sdc     $results/6_final.sdc
 read_spef    $results/6_final.spef
 
-# The SDC carries the derate already; it is set again here so that a
-# constraint file without it cannot time the block underated.
+# The SDC carries the derate already. It is set again here, so that the
+# figures never rest on a constraint file that lacks it.
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 

@@ -77,9 +77,9 @@ clean:
 offset:
 	$(TCLSH) tcl/offset.tcl $(or $(RUN),null) 20 $(BUILD)/offset/$(or $(RUN),null)
 
-# datasheet plots from the last sign-off run (needs gnuplot)
+# datasheet plots from the last sign-off run (needs gnuplot); PLOTS=startup draws one
 plots:
-	$(TCLSH) tcl/plots.tcl
+	$(TCLSH) tcl/plots.tcl $(PLOTS)
 
 # block benches once at the four corner crossings, tabled in doc/crossings.rst
 .PHONY: crossings

@@ -37,44 +37,135 @@ proc measure::rms_error {sine dc_positive dc_negative} {
     return [expr {max($positive, $negative)}]
 }
 
-# time from start until the signal last leaves a band of +-fraction around its final value
-# The final value is the mean over the last window, so ripple on a settled output
-# does not count as unsettled.
-proc measure::settle_time {times values start fraction window} {
-    set count [llength $times]
-    if {$count < 3 || $count != [llength $values]} {
-        error "settle time needs equal lists of at least three samples"
-    }
-    set stop [lindex $times end]
-    if {$window <= 0 || $stop - $window <= $start} {
-        error "final window $window does not fit after start $start"
-    }
-
-    set middle [expr {$stop - $window / 2.0}]
-    set early [measure::mean $times $values [expr {$stop - $window}] $middle]
-    set late [measure::mean $times $values $middle $stop]
-    set final [expr {0.5 * ($early + $late)}]
+# time from start until a waveform last re-enters a band of +-fraction around
+# its final value; an excursion at or after until means it has not settled
+proc measure::settle_time {times values start final fraction until} {
     if {$final == 0} {
         error "final value is zero, so no settling band exists"
     }
     set band [expr {abs($final) * $fraction}]
-    if {abs($late - $early) > $band / 4.0} {
-        error "output has not settled: it drifts by [expr {abs($late - $early)}] across the final window"
+    if {abs([measure::value_at $times $values $start] - $final) <= $band} {
+        error "output is already within the band at the start ([measure::value_at $times $values $start] against $final)"
     }
 
-    set last $start
+    set last -1
+    set index 0
     foreach t $times v $values {
-        if {$t < $start} {
+        if {$t >= $start && abs($v - $final) > $band} {
+            set last $index
+        }
+        incr index
+    }
+    if {$last < 0 || $last + 1 >= [llength $times] || [lindex $times $last] >= $until} {
+        error "output has not settled before [format %.4g $until]"
+    }
+
+    # re-entry interpolated on the side where the output left the band
+    set t0 [lindex $times $last]
+    set t1 [lindex $times [expr {$last + 1}]]
+    set v0 [lindex $values $last]
+    set v1 [lindex $values [expr {$last + 1}]]
+    set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
+    set t [expr {$t0 + ($edge - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+    return [expr {max($t, $start) - $start}]
+}
+
+# settled value, the mean over the last window, and its drift from the mean
+# over the window before, as a fraction of the settled value
+proc measure::final_value {times values window} {
+    set stop [lindex $times end]
+    if {$window <= 0 || $stop - 2.0 * $window < [lindex $times 0]} {
+        error "two final windows of $window do not fit in the record"
+    }
+    set early [measure::mean $times $values [expr {$stop - 2.0 * $window}] [expr {$stop - $window}]]
+    set late [measure::mean $times $values [expr {$stop - $window}] $stop]
+    if {$late == 0} {
+        error "final value is zero"
+    }
+    return [list $late [expr {abs($late - $early) / abs($late)}]]
+}
+
+# time of the first crossing of a level in one direction (rise or fall) after a time
+proc measure::crossing {times values level direction {from {}}} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not '$direction'"
+    }
+    if {$from eq {}} {
+        set from [lindex $times 0]
+    }
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set t1 [lindex $times $index]
+        if {$t1 <= $from} {
             continue
         }
-        if {abs($v - $final) > $band} {
-            set last $t
+        set t0 [lindex $times [expr {$index - 1}]]
+        set v0 [lindex $values [expr {$index - 1}]]
+        set v1 [lindex $values $index]
+        if {$direction eq "rise" ? ($v0 < $level && $v1 >= $level) : ($v0 > $level && $v1 <= $level)} {
+            set t [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+            if {$t >= $from} {
+                return $t
+            }
         }
     }
-    if {$last >= $stop - $window} {
-        error "output has not settled before the final window"
+    error "no [dict get {rise rising fall falling} $direction] crossing of $level after $from"
+}
+
+# waveform value at a time, interpolated
+proc measure::value_at {times values t} {
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t lies outside the record"
     }
-    return [list [expr {$last - $start}] $final]
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ([lindex $values $high] - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# start-up figures timed from the EN edge: settle time into the band, final
+# value and its drift, EN to READY, and the output's error when READY rises
+proc measure::startup {times output enable ready threshold fraction window span} {
+    set enabled [measure::crossing $times $enable $threshold rise]
+    if {![catch {measure::crossing $times $enable $threshold fall $enabled} when]} {
+        error "EN falls again at $when after its edge at $enabled"
+    }
+    if {[measure::value_at $times $ready $enabled] >= $threshold} {
+        error "READY is already high when EN rises at $enabled"
+    }
+    if {[catch {measure::crossing $times $ready $threshold rise $enabled} readied]} {
+        error "READY never rises after EN rises at $enabled"
+    }
+    if {![catch {measure::crossing $times $ready $threshold fall $readied} when]} {
+        error "READY falls again at $when after its edge at $readied"
+    }
+    set stop [lindex $times end]
+    if {$stop - $enabled < $span} {
+        error "record ends [format %.4g [expr {$stop - $enabled}]] after EN, short of $span"
+    }
+
+    lassign [measure::final_value $times $output $window] final drift
+    set settle [measure::settle_time $times $output $enabled $final $fraction [expr {$stop - 2.0 * $window}]]
+    set at_ready [measure::value_at $times $output $readied]
+    return [dict create \
+        enabled     $enabled \
+        settle      $settle \
+        final       $final \
+        drift       $drift \
+        en_to_ready [expr {$readied - $enabled}] \
+        ready_error [expr {abs($at_ready - $final) / abs($final)}]]
 }
 
 # trapezoidal mean between two times
@@ -98,33 +189,63 @@ proc measure::mean {times values from to} {
     return [expr {$sum / $weight}]
 }
 
-# two-column table as written by ngspice's wrdata
-proc measure::read_table {path} {
+# named columns of a table written by wrdata with wr_singlescale and wr_vecnames
+proc measure::read_columns {path names} {
     if {![file exists $path]} {
         error "missing data file $path"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set times {}
-    set values {}
+
+    set lines {}
     foreach line [split $text "\n"] {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
+        if {[string trim $line] ne ""} {
+            lappend lines $line
         }
-        if {[llength $line] < 2} {
-            error "unparsed line in $path: '$line'"
-        }
-        lassign $line t v
-        if {![string is double -strict $t] || ![string is double -strict $v]} {
-            error "unparsed line in $path: '$line'"
-        }
-        lappend times $t
-        lappend values $v
     }
-    if {[llength $times] == 0} {
-        error "no samples in $path"
+    if {[catch {llength [lindex $lines 0]} width] || $width == 0} {
+        error "no header line in $path"
     }
-    return [list $times $values]
+    set header [lindex $lines 0]
+    if {[string is double -strict [lindex $header 0]]} {
+        error "no header line in $path"
+    }
+    set picks {}
+    foreach name $names {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {
+            error "no column '$name' in $path (header: $header)"
+        }
+        lappend picks $index
+    }
+
+    set columns [lrepeat [llength $names] {}]
+    set previous {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {llength $line} count] || $count != $width} {
+            error "unparsed line $number in $path: '$line'"
+        }
+        foreach field $line {
+            if {![string is double -strict $field]} {
+                error "unparsed line $number in $path: '$line'"
+            }
+        }
+        set t [lindex $line 0]
+        if {$previous ne {} && $t < $previous} {
+            error "time runs backwards at line $number in $path"
+        }
+        set previous $t
+        set slot 0
+        foreach index $picks {
+            lset columns $slot end+1 [lindex $line $index]
+            incr slot
+        }
+    }
+    if {[llength [lindex $columns 0]] < 3} {
+        error "fewer than three samples in $path"
+    }
+    return $columns
 }

@@ -4,10 +4,12 @@
 # ---------------------------------------------------------------------------
 
 # Reads build/signoff/issrim/spec (core_error and startup runs) and writes
-# doc/plots/core_error.png and doc/plots/startup.png with gnuplot.
+# doc/plots/core_error.png and doc/plots/startup.png with gnuplot. Plot names
+# given as arguments draw only those plots.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spice.tcl]
+source [file join $root tcl measure.tcl]
 set spec [file join $root build signoff issrim spec]
 set output [file join $root doc plots]
 set work [file join $root build plots]
@@ -28,30 +30,60 @@ plot $plot"
 }
 
 # core error after trim against Ix, one curve a corner
-set curves {}
-foreach corner {tt ss_cold ff_hot} {
-    set text [spice::read_file [file join $spec core_error $corner command.log] "run the sign-off first"]
-    set code [lindex [regexp -inline -line {^code = (\d+)} $text] 1]
-    set data [file join $work core_error_$corner.dat]
-    set handle [open $data w]
-    foreach {-> ix error} [regexp -all -inline -line "^sweep code +$code: ix +(\\S+) uA +iout +\\S+ uA +error +(\\S+) uA" $text] {
-        puts $handle "$ix $error"
+proc plot_core_error {} {
+    global spec work
+    set curves {}
+    foreach corner {tt ss_cold ff_hot} {
+        set text [spice::read_file [file join $spec core_error $corner command.log] "run the sign-off first"]
+        set code [lindex [regexp -inline -line {^code = (\d+)} $text] 1]
+        set data [file join $work core_error_$corner.dat]
+        set handle [open $data w]
+        foreach {-> ix error} [regexp -all -inline -line "^sweep code +$code: ix +(\\S+) uA +iout +\\S+ uA +error +(\\S+) uA" $text] {
+            puts $handle "$ix $error"
+        }
+        close $handle
+        lappend curves "'$data' using 1:2 with linespoints title '$corner, code $code'"
     }
-    close $handle
-    lappend curves "'$data' using 1:2 with linespoints title '$corner, code $code'"
-}
-draw core_error {set xlabel 'Ix (uA), Iw = 10 uA'
+    draw core_error {set xlabel 'Ix (uA), Iw = 10 uA'
 set ylabel 'IOUT - Ix*Ix/Iw (uA)'
 set yrange [-0.35:0.35]
 set key bottom left} "0.3 with lines dashtype 2 lc rgb 'red' title 'limit', -0.3 with lines dashtype 2 lc rgb 'red' notitle, [join $curves {, }]"
-
-# start-up from enable
-set curves {}
-foreach corner {tt ss_cold ff_hot} {
-    set data [file join $spec startup $corner startup.dat]
-    spice::read_file $data "run the sign-off first"
-    lappend curves "'$data' using (\$1*1e6):(\$2*1e6) with lines title '$corner'"
 }
-draw startup {set xlabel 'time (us), EN rises at 10 us'
+
+# start-up from the EN pin's edge
+# The waveform's EN column reaches the corner's supply, so half its top is the
+# pin's threshold.
+proc plot_startup {} {
+    global spec work
+    set curves {}
+    foreach corner {tt ss_cold ff_hot} {
+        set record [file join $spec startup $corner startup.dat]
+        spice::read_file $record "run the sign-off first"
+        lassign [measure::read_columns $record {time iout en}] times iout enable
+        set enabled [measure::crossing $times $enable [expr {[tcl::mathfunc::max {*}$enable] / 2.0}] rise]
+        set data [file join $work startup_$corner.dat]
+        set handle [open $data w]
+        foreach t $times value $iout {
+            puts $handle [format "%.4f %.5f" [expr {($t - $enabled) * 1e6}] [expr {$value * 1e6}]]
+        }
+        close $handle
+        lappend curves "'$data' using 1:2 with lines title '$corner'"
+    }
+    draw startup {set xlabel 'time from the EN edge (us)'
 set ylabel 'IOUT (uA), 25 mV peak 50 kHz input'
-set key bottom right} [join $curves {, }]
+set xrange [-100:1500]
+set arrow from 400, graph 0 to 400, graph 1 nohead dashtype 2 lc rgb 'red'
+set label 'limit 400 us' at 410, graph 0.1
+set key top right} [join $curves {, }]
+}
+
+set plots [expr {$argc > 0 ? $argv : {core_error startup}}]
+foreach name $plots {
+    if {$name ni {core_error startup}} {
+        puts stderr "plots.tcl: no plot named '$name'"
+        exit 1
+    }
+}
+foreach name $plots {
+    plot_$name
+}

@@ -327,42 +327,136 @@ check "RMS error rejects a non-positive DC output" {
     expect_error {measure::rms_error 7.0 -7.0 7.0} {positive}
 }
 
-proc exponential {tau sign} {
+# ---------------------------------------------------------------------------
+# start-up
+# ---------------------------------------------------------------------------
+
+# EN at 100 us, READY at 500 us, output settling to 1 uA (or its sign) from
+# start times that after the EN edge, with optional bumps; 0.5 us samples to 2 ms
+proc startup_record {tau {sign 1} {bumps {}} {start 0.0}} {
     set times {}
-    set values {}
-    for {set index 0} {$index <= 2000} {incr index} {
-        set t [expr {$index * 0.1}]
+    set output {}
+    set enable {}
+    set ready {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set t [expr {$index * 0.5e-6}]
+        set shape [expr {$t > 100e-6 ? 1.0 + ($start - 1.0) * exp(-($t - 100e-6) / $tau) : 0.0}]
+        set value [expr {$sign * 1e-6 * $shape}]
+        foreach {from to height} $bumps {
+            if {$t >= $from && $t <= $to} {
+                set value [expr {$value + $height}]
+            }
+        }
         lappend times $t
-        lappend values [expr {$sign * (1.0 - exp(-($t > 10 ? $t - 10 : 0) / $tau))}]
+        lappend output $value
+        lappend enable [expr {$t < 99.5e-6 ? 0.0 : ($t > 100.5e-6 ? 1.8 : 1.8 * ($t - 99.5e-6) / 1e-6)}]
+        lappend ready [expr {$t < 499.5e-6 ? 0.0 : ($t > 500.5e-6 ? 1.8 : 1.8 * ($t - 499.5e-6) / 1e-6)}]
     }
-    return [list $times $values]
+    return [list $times $output $enable $ready]
 }
-check "settle time of a known exponential" {
-    lassign [exponential 10.0 1] times values
-    lassign [measure::settle_time $times $values 10.0 0.05 20.0] settle final
-    expect_equal $settle [expr {10.0 * log(20.0)}] 0.15
-    expect_equal $final 1.0 1e-6
+proc startup_figures {record} {
+    lassign $record times output enable ready
+    return [measure::startup $times $output $enable $ready 0.9 0.05 200e-6 1.4e-3]
 }
-check "settle time catches a factor of 2 in the time constant" {
-    lassign [exponential 20.0 1] times values
-    lassign [measure::settle_time $times $values 10.0 0.05 20.0] settle final
-    expect_equal $settle [expr {20.0 * log(20.0)}] 0.15
+
+check "start-up of a known exponential" {
+    set figures [startup_figures [startup_record 50e-6]]
+    expect_equal [dict get $figures enabled] 100e-6 1e-12
+    expect_equal [dict get $figures settle] [expr {50e-6 * log(20.0)}] 0.05e-6
+    expect_equal [dict get $figures en_to_ready] 400e-6 1e-12
+    expect_equal [dict get $figures final] 1e-6 1e-15
+    expect_equal [dict get $figures ready_error] [expr {exp(-8.0)}] 1e-6
+    if {[dict get $figures drift] > 1e-9} {
+        error "drift [dict get $figures drift] on a settled output"
+    }
 }
-check "settle time of a falling output" {
-    lassign [exponential 10.0 -1] times values
-    lassign [measure::settle_time $times $values 10.0 0.05 20.0] settle final
-    expect_equal $settle [expr {10.0 * log(20.0)}] 0.15
-    expect_equal $final -1.0 1e-6
+check "start-up catches a factor of 2 in the time constant" {
+    set figures [startup_figures [startup_record 100e-6]]
+    expect_equal [dict get $figures settle] [expr {100e-6 * log(20.0)}] 0.05e-6
+    expect_equal [dict get $figures ready_error] [expr {exp(-4.0)}] 1e-6
 }
-check "unsettled output fails" {
-    lassign [exponential 100.0 1] times values
-    expect_error {measure::settle_time $times $values 10.0 0.05 20.0} {not settled}
+check "start-up of a falling output" {
+    set figures [startup_figures [startup_record 50e-6 -1]]
+    expect_equal [dict get $figures settle] [expr {50e-6 * log(20.0)}] 0.05e-6
+    expect_equal [dict get $figures final] -1e-6 1e-15
+}
+check "swapped EN and READY fail" {
+    lassign [startup_record 50e-6] times output enable ready
+    expect_error {measure::startup $times $output $ready $enable 0.9 0.05 200e-6 1.4e-3} {already high}
+}
+check "EN that falls again fails" {
+    lassign [startup_record 50e-6] times output enable ready
+    lset enable 3000 0.0
+    expect_error {measure::startup $times $output $enable $ready 0.9 0.05 200e-6 1.4e-3} {EN falls again}
+}
+check "settle time takes the last excursion, high then low" {
+    set bumps {300e-6 310e-6 0.2e-6 600e-6 610e-6 -0.2e-6}
+    set figures [startup_figures [startup_record 50e-6 1 $bumps]]
+    expect_equal [dict get $figures settle] 510e-6 0.6e-6
+}
+check "settle time takes the last excursion, low then high" {
+    set bumps {300e-6 310e-6 -0.2e-6 600e-6 610e-6 0.2e-6}
+    set figures [startup_figures [startup_record 50e-6 1 $bumps]]
+    expect_equal [dict get $figures settle] 510e-6 0.6e-6
+}
+check "READY error above and below the final value" {
+    set high [startup_figures [startup_record 50e-6 1 {495e-6 505e-6 0.03e-6}]]
+    set low [startup_figures [startup_record 50e-6 1 {495e-6 505e-6 -0.03e-6}]]
+    expect_equal [dict get $high ready_error] [expr {0.03 - exp(-8.0)}] 1e-6
+    expect_equal [dict get $low ready_error] [expr {0.03 + exp(-8.0)}] 1e-6
+}
+# residual of exp(-t/tau) averaged over a window
+proc tail_mean {tau from to} {
+    return [expr {$tau / ($to - $from) * (exp(-$from / $tau) - exp(-$to / $tau))}]
+}
+check "drift of a rising and of a falling tail" {
+    set early [tail_mean 400e-6 1.5e-3 1.7e-3]
+    set late [tail_mean 400e-6 1.7e-3 1.9e-3]
+    set up [startup_figures [startup_record 400e-6]]
+    set down [startup_figures [startup_record 400e-6 1 {} 2.0]]
+    expect_equal [dict get $up drift] [expr {($early - $late) / (1.0 - $late)}] 1e-6
+    expect_equal [dict get $down drift] [expr {($early - $late) / (1.0 + $late)}] 1e-6
+    expect_equal [dict get $down final] [expr {1e-6 * (1.0 + $late)}] 1e-12
+}
+check "output that never settles fails" {
+    expect_error {startup_figures [startup_record 2e-3]} {not settled}
+}
+check "excursion inside the final windows fails" {
+    expect_error {startup_figures [startup_record 50e-6 1 {1.7e-3 1.71e-3 0.2e-6}]} {not settled}
+}
+check "output already settled at the EN edge fails" {
+    expect_error {startup_figures [startup_record 50e-6 1 {0 100e-6 1e-6}]} {already within}
+}
+check "crossings find the right edge" {
+    set times {0 1 2 3 4}
+    set pulse {0 1 1 0 0}
+    expect_equal [measure::crossing $times $pulse 0.5 rise] 0.5 1e-12
+    expect_equal [measure::crossing $times $pulse 0.5 fall] 2.5 1e-12
+    expect_error {measure::crossing $times $pulse 0.5 rise 1.0} {no rising crossing}
+}
+
+# recorded waveforms
+proc startup_file {name} {
+    lassign [measure::read_columns [file join $::cases $name] {time iout en ready}] times output enable ready
+    return [measure::startup $times $output $enable $ready 0.9 0.05 200e-6 1.4e-3]
+}
+check "waveform without a READY edge fails" {
+    expect_error {startup_file startup_no_ready.dat} {READY never rises}
+}
+check "waveform cut short fails" {
+    expect_error {startup_file startup_short.dat} {record ends}
+}
+check "truncated waveform file fails" {
+    expect_error {startup_file startup_truncated.dat} {unparsed line 6}
+}
+check "waveform file without a column fails" {
+    expect_error {startup_file startup_no_column.dat} {no column 'ready'}
 }
 check "garbled waveform fails" {
-    expect_error {measure::read_table [file join $cases settle_garbled.dat]} {unparsed}
+    expect_error {measure::read_columns [file join $cases settle_garbled.dat] {time iout}} {no header|unparsed}
 }
 check "missing waveform fails" {
-    expect_error {measure::read_table [file join $cases no_such.dat]} {missing}
+    expect_error {measure::read_columns [file join $cases no_such.dat] {time iout}} {missing}
 }
 
 puts "$passed passed, $failed failed"

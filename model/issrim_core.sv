@@ -32,52 +32,41 @@ module issrim_core #(
     real grid_error [0:N_IW*N_RATIO-1]    = `ISSRIM_CORE_ERROR;
     real code_error [0:32*N_RATIO-1]      = `ISSRIM_CORE_TRIM;
 
-    real w;
-    real r;
-    real target;
-    real tau;
-    real dt;
+    real row [0:N_RATIO-1];    // error against ratio at row_iw and row_code
+    real row_iw   = -1.0;
+    real row_code = -1.0;
+    integer at = 0;            // ratio interval of the last step
 
-    // linear interpolation along the ratio within one row
-    function automatic real along_ratio(input int row, input real ratio, input bit by_code);
-        int k;
-        real low, high, f;
-        k = 0;
-        while (k < N_RATIO - 2 && ratio > grid_ratio[k+1])
-            k++;
-        f = (ratio - grid_ratio[k]) / (grid_ratio[k+1] - grid_ratio[k]);
-        if (f < 0.0) f = 0.0;
-        if (f > 1.0) f = 1.0;
-        low  = by_code ? code_error[row*N_RATIO + k]   : grid_error[row*N_RATIO + k];
-        high = by_code ? code_error[row*N_RATIO + k+1] : grid_error[row*N_RATIO + k+1];
-        return low + f * (high - low);
-    endfunction
+    real w, r, f, e, target, tau, dt;
 
-    // error in units of iw: Iw grid at its code, interpolated in log Iw,
-    // plus the change from that code to the present one, measured at IW_CODE
-    // and scaled with Iw because the trimmed drop grows with the output current
-    function automatic real error_at(input real ratio, input real iw_now, input real code_now);
-        int k, low_code;
-        real f, base, shift, code_f;
+    // error in units of iw against ratio, for one Iw and code: the Iw grid at
+    // its own code, interpolated in Iw, plus the change from that code to the
+    // present one, measured at IW_CODE and scaled with Iw, because the trimmed
+    // drop grows with the output current
+    task build_row(input real iw_now, input real code_now);
+        integer k, j, low, grid_code;
+        real fi, fc, scale;
         k = 0;
         while (k < N_IW - 2 && iw_now > grid_iw[k+1])
             k++;
-        f = ($ln(iw_now) - $ln(grid_iw[k])) / ($ln(grid_iw[k+1]) - $ln(grid_iw[k]));
-        if (f < 0.0) f = 0.0;
-        if (f > 1.0) f = 1.0;
-        base = along_ratio(k, ratio, 0) + f * (along_ratio(k+1, ratio, 0) - along_ratio(k, ratio, 0));
+        fi = (iw_now - grid_iw[k]) / (grid_iw[k+1] - grid_iw[k]);
+        if (fi < 0.0) fi = 0.0;
+        if (fi > 1.0) fi = 1.0;
 
-        code_f = code_now;
-        if (code_f < 0.0)  code_f = 0.0;
-        if (code_f > 31.0) code_f = 31.0;
-        low_code = $rtoi(code_f);
-        if (low_code > 30) low_code = 30;
-        shift = along_ratio(low_code, ratio, 1)
-              + (code_f - low_code) * (along_ratio(low_code + 1, ratio, 1) - along_ratio(low_code, ratio, 1));
-        low_code = $rtoi(CODE_GRID);
-        shift = shift - along_ratio(low_code, ratio, 1);
-        return base + shift * ((iw_now < IW_CODE) ? iw_now / IW_CODE : 1.0);
-    endfunction
+        fc = (code_now < 0.0) ? 0.0 : ((code_now > 31.0) ? 31.0 : code_now);
+        low = $rtoi(fc);
+        if (low > 30) low = 30;
+        fc = fc - low;
+        grid_code = $rtoi(CODE_GRID);
+        scale = (iw_now < IW_CODE) ? iw_now / IW_CODE : 1.0;
+
+        for (j = 0; j < N_RATIO; j++)
+            row[j] = (1.0 - fi) * grid_error[k*N_RATIO + j] + fi * grid_error[(k+1)*N_RATIO + j]
+                   + scale * ((1.0 - fc) * code_error[low*N_RATIO + j] + fc * code_error[(low+1)*N_RATIO + j]
+                              - code_error[grid_code*N_RATIO + j]);
+        row_iw = iw_now;
+        row_code = code_now;
+    endtask
 
     initial iout = 0.0;
 
@@ -88,11 +77,22 @@ module issrim_core #(
         end else begin
             w = (iw > 1e-12) ? iw : 1e-12;
             r = ix / w;
-            target = w * (r * r + error_at(r, w, code));
+            if (code != row_code || w > row_iw * 1.0001 || w < row_iw * 0.9999)
+                build_row(w, code);
+            while (at > 0 && r < grid_ratio[at])
+                at--;
+            while (at < N_RATIO - 2 && r > grid_ratio[at+1])
+                at++;
+            f = (r - grid_ratio[at]) / (grid_ratio[at+1] - grid_ratio[at]);
+            if (f < 0.0) f = 0.0;
+            if (f > 1.0) f = 1.0;
+            e = row[at] + f * (row[at+1] - row[at]);
+
+            target = w * (r * r + e);
             if (target > I_CLIP) target = I_CLIP;
             if (target < 0.0)    target = 0.0;
             tau = Q_CORE / (ix + w);
-            iout = iout + (target - iout) * (1.0 - $exp(-dt / tau));
+            iout = iout + (target - iout) * dt / (tau + dt);
         end
     end
 endmodule

@@ -7,7 +7,7 @@
 `timescale 1ns/1ps
 
 // tau dvf/dt = vl - vf, vl = VDD - RL iout
-// iw = (VDD - vf)/RL + i_bleed, IOUT = (VDD - vf)/RL
+// iw = (VDD - vf)/RL + i_bleed, IOUT = (VDD - vf)/RL, each copy up to I_COPY
 // The capacitor sits between vf and VDD, so its voltage VDD - vf is the state:
 // it starts empty at power-up, as the circuit's does. With EN low the core
 // carries no current, so vl sits at VDD and vf relaxes toward it, while the
@@ -16,6 +16,7 @@ module issrim_lpf #(
     parameter real STEP_NS = 5.0,
     parameter real TAU     = `ISSRIM_LPF_TAU,     // s
     parameter real RL      = `ISSRIM_LPF_RL,      // Ohm
+    parameter real I_COPY  = `ISSRIM_LPF_I_COPY,  // A, most that a copy carries
     parameter real I_BLEED = `ISSRIM_LPF_I_BLEED  // A, at IBIAS = 10 uA
 ) (
     input  real  vdd,     // V
@@ -28,6 +29,7 @@ module issrim_lpf #(
 );
     real vl;
     real across = 0.0;   // V, VDD - vf
+    real copy;
     real dt;
 
     initial begin
@@ -39,10 +41,12 @@ module issrim_lpf #(
     always #(STEP_NS) begin
         dt = STEP_NS * 1e-9;
         vl = vdd - RL * ((on === 1'b1) ? iout : 0.0);
-        across = across + ((vdd - vl) - across) * (1.0 - $exp(-dt / TAU));
+        across = across + ((vdd - vl) - across) * dt / (TAU + dt);
         vf = vdd - across;
-        iw = (vdd - vf) / RL + I_BLEED * ibias / 10e-6;
-        icopy = (on === 1'b1) ? (vdd - vf) / RL : 0.0;
+        copy = (vdd - vf) / RL;
+        if (copy > I_COPY) copy = I_COPY;
+        iw = copy + I_BLEED * ibias / 10e-6;
+        icopy = (on === 1'b1) ? copy : 0.0;
     end
 endmodule
 

@@ -31,15 +31,8 @@ module issrim_rect #(
     real tau;
     real dt;
 
-    function automatic real static_curve(input real magnitude);
-        int k;
-        if (magnitude <= level[0])
-            return curve[0] * magnitude / ((level[0] > 0.0) ? level[0] : 1.0);
-        for (k = 1; k < N_LEVEL; k++)
-            if (magnitude <= level[k])
-                return curve[k-1] + (curve[k] - curve[k-1]) * (magnitude - level[k-1]) / (level[k] - level[k-1]);
-        return curve[N_LEVEL-1] * magnitude / level[N_LEVEL-1];
-    endfunction
+    integer at = 0;   // curve interval of the last step
+    real magnitude;
 
     initial ix = 0.0;
 
@@ -61,9 +54,17 @@ module issrim_rect #(
             end
 
             // static curve, then the output mirror
-            target = static_curve(through < 0.0 ? -through : through);
+            magnitude = (through < 0.0) ? -through : through;
+            while (at > 0 && magnitude < level[at])
+                at--;
+            while (at < N_LEVEL - 2 && magnitude > level[at+1])
+                at++;
+            if (magnitude > level[N_LEVEL-1])
+                target = curve[N_LEVEL-1] * magnitude / level[N_LEVEL-1];
+            else
+                target = curve[at] + (curve[at+1] - curve[at]) * (magnitude - level[at]) / (level[at+1] - level[at]);
             tau = Q_MIRROR / (ix + I_FLOOR);
-            ix = ix + (target - ix) * (1.0 - $exp(-dt / tau));
+            ix = ix + (target - ix) * dt / (tau + dt);
         end
     end
 endmodule

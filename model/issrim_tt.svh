@@ -31,6 +31,7 @@
 
 `define ISSRIM_LPF_TAU       179.0e-6
 `define ISSRIM_LPF_RL        12.8e3
+`define ISSRIM_LPF_I_COPY    51.7e-6
 `define ISSRIM_LPF_I_BLEED   31.9e-9
 
 `define ISSRIM_T_START       126.0e-6

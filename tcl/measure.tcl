@@ -128,3 +128,28 @@ proc measure::read_table {path} {
     }
     return [list $times $values]
 }
+
+# limit of an exponential settling from the means of three equal, consecutive
+# windows (Aitken's delta-squared)
+# A reading that is already flat to within a part in 10^5 is taken as settled.
+# One that does not decay, or oscillates, is no settling and fails.
+proc measure::limit {first second third} {
+    foreach value [list $first $second $third] {
+        if {![string is double -strict $value]} {
+            error "settling limit needs numbers, not '$value'"
+        }
+    }
+    set step1 [expr {$second - $first}]
+    set step2 [expr {$third - $second}]
+    set scale [expr {max(abs($first), abs($second), abs($third))}]
+    if {$scale == 0} {
+        error "settling limit of an all-zero reading"
+    }
+    if {abs($step1) <= 1e-5 * $scale && abs($step2) <= 1e-5 * $scale} {
+        return $third
+    }
+    if {$step1 == 0 || $step2 / $step1 <= 0 || $step2 / $step1 >= 0.9} {
+        error [format "windows %.6g, %.6g, %.6g do not settle as one exponential" $first $second $third]
+    }
+    return [expr {$third - $step2 * $step2 / ($step2 - $step1)}]
+}

@@ -6,6 +6,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root tcl converter.tcl]
+source [file join $root tcl model.tcl]
 
 set passed 0
 set failed 0
@@ -363,6 +364,114 @@ check "garbled waveform fails" {
 }
 check "missing waveform fails" {
     expect_error {measure::read_table [file join $cases no_such.dat]} {missing}
+}
+
+# ---------------------------------------------------------------------------
+# settling limit
+# ---------------------------------------------------------------------------
+
+# means of final + step exp(-t / tau) over three equal windows from start
+proc exponential_windows {final step tau start length} {
+    set means {}
+    foreach index {0 1 2} {
+        set from [expr {$start + $index * $length}]
+        set to [expr {$from + $length}]
+        lappend means [expr {$final + $step * $tau / $length * (exp(-$from / $tau) - exp(-$to / $tau))}]
+    }
+    return $means
+}
+check "settling limit of a falling exponential" {
+    expect_equal [measure::limit {*}[exponential_windows 7.0464 0.027 83.0 10.0 40.0]] 7.0464 1e-9
+}
+check "settling limit of a rising exponential" {
+    expect_equal [measure::limit {*}[exponential_windows 6.6573 -0.03 110.0 10.0 40.0]] 6.6573 1e-9
+}
+check "settling limit is not the last window" {
+    set means [exponential_windows 7.0 0.5 80.0 10.0 40.0]
+    if {abs([lindex $means end] - 7.0) < 0.02} {
+        error "the case does not tell the limit from the last window"
+    }
+    expect_equal [measure::limit {*}$means] 7.0 1e-9
+}
+check "settled reading gives the last window" {
+    expect_equal [measure::limit 7.04640 7.04641 7.04640] 7.04640 1e-12
+}
+check "oscillating windows fail" {
+    expect_error {measure::limit 7.0 7.1 7.0} {exponential}
+}
+check "windows that do not decay fail" {
+    expect_error {measure::limit 7.0 7.1 7.2} {exponential}
+}
+check "garbled window fails" {
+    expect_error {measure::limit 7.0 x 7.2} {numbers}
+}
+
+# ---------------------------------------------------------------------------
+# model parameters and model output
+# ---------------------------------------------------------------------------
+
+check "parameter file, known values" {
+    set parameters [model::read_parameters [file join $cases model_parameters.txt]]
+    expect_equal [dict get $parameters gm_uav] 40.0
+    expect_equal [dict get $parameters bleed_na] 30.0
+    if {[dict get $parameters core_iw_ua] ne {0.05 10.0}} {
+        error "core_iw_ua reads [dict get $parameters core_iw_ua]"
+    }
+    expect_equal [llength [dict get $parameters core_trim]] 64
+}
+check "garbled parameter fails" {
+    expect_error {model::read_parameters [file join $cases model_parameters_garbled.txt]} {garbled value '4O' for 'gm_uav'}
+}
+check "missing parameter fails" {
+    expect_error {model::read_parameters [file join $cases model_parameters_missing.txt]} {'bleed_na' missing}
+}
+check "table of the wrong size fails" {
+    expect_error {model::read_parameters [file join $cases model_parameters_table.txt]} {core_error must hold 4}
+}
+check "missing parameter file fails" {
+    expect_error {model::read_parameters [file join $cases no_such.txt]} {missing}
+}
+check "parameters written and read back" {
+    set parameters [model::read_parameters [file join $cases model_parameters.txt]]
+    dict set parameters gm_uav 38.123456
+    set path [file join [pwd] build tests parameters.txt]
+    file mkdir [file dirname $path]
+    model::write_parameters $path $parameters "round trip"
+    set again [model::read_parameters $path]
+    expect_equal [dict get $again gm_uav] 38.123456 1e-9
+    if {[dict get $again core_error] ne [dict get $parameters core_error]} {
+        error "core_error changed"
+    }
+}
+check "model output, known values" {
+    set result [model::read_result [read_file [file join $cases model_output.log]] {iout_ua dc_positive_ua}]
+    expect_equal [dict get $result iout_ua] 6.916114871 1e-12
+    expect_equal [dict get $result dc_negative_ua] 7.039368744 1e-12
+}
+check "model output without the signal fails" {
+    expect_error {model::read_result [read_file [file join $cases model_output_missing.log]] {iout_ua}} {no value for iout_ua}
+}
+check "garbled model output fails" {
+    expect_error {model::read_result [read_file [file join $cases model_output_garbled.log]] {iout_ua}} {garbled}
+}
+check "model error line fails" {
+    expect_error {model::read_result [read_file [file join $cases model_output_error.log]] {vrms_mv}} {model run failed}
+}
+
+# the model itself: an ideal core and rectifier settle at the loop's known point,
+# iout (iout + bleed) = rms(ix)^2, for a DC input and a sine of equal RMS
+check "model reads a sine and DC of equal RMS at the loop's known point" {
+    set parameters [model::read_parameters [file join $cases model_parameters.txt]]
+    set folder [file join [pwd] build tests model]
+    file mkdir $folder
+    set include [model::write_include [file join $folder params.svh] $parameters "test, ideal"]
+    set result [model::macro_run $folder $include {vdd=1.8 peak=0.25 first=500e3 settle=200e-6 average=20e-6}]
+    set ix 7.0710678
+    set bleed 0.030
+    set want [expr {(-$bleed + sqrt($bleed * $bleed + 4.0 * $ix * $ix)) / 2.0}]
+    expect_equal [dict get $result dc_positive_ua] $want 0.002
+    expect_equal [dict get $result dc_negative_ua] $want 0.002
+    expect_equal [dict get $result iout_ua] $want 0.01
 }
 
 puts "$passed passed, $failed failed"

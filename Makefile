@@ -7,15 +7,15 @@ TEMP   ?= 27
 VDD    ?= 1.8
 BUILD  ?= build
 
-TCLSH   ?= tclsh
-SIGNOFF ?= signoff
-NETGEN  ?= netgen
+TCLSH    ?= tclsh
+SIGNOFF  ?= signoff
+NETGEN   ?= netgen
 IVERILOG ?= iverilog
-MAGIC   ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT  := build/layout
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC    ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT   := build/layout
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim trim unit signoff test layout rtl model offset plots clean
+.PHONY: sim trim unit signoff test layout rtl model model_parameters offset plots clean
 
 # whole converter at one condition
 sim:
@@ -66,8 +66,16 @@ rtl:
 	@mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -Wall -o $(BUILD)/rtl/issrim_ctl rtl/issrim_ctl.sv
 
+# crest-factor and dynamic-range sweeps of the real-number model at the three
+# corners, from the committed parameter files; writes doc/model_sweeps.rst and
+# the model's plots (needs Icarus and gnuplot)
 model:
-	@echo "make model: the real-number model is not built yet (listed in signoff/pending)"; exit 1
+	$(TCLSH) tcl/sweeps.tcl
+
+# the model's parameter files from the model bench's last run (RUN= one or more
+# spec folders of signoff runs, by default the sign-off's)
+model_parameters:
+	$(TCLSH) tcl/model.tcl install $(or $(RUN),$(BUILD)/signoff/issrim/spec)
 
 clean:
 	rm -rf $(BUILD)
@@ -77,9 +85,10 @@ clean:
 offset:
 	$(TCLSH) tcl/offset.tcl $(or $(RUN),null) 20 $(BUILD)/offset/$(or $(RUN),null)
 
-# datasheet plots from the last sign-off run (needs gnuplot); PLOTS=startup draws one
+# datasheet plots from the last sign-off run (needs gnuplot); PLOTS=startup
+# draws one, RUN= names another run's spec folder
 plots:
-	$(TCLSH) tcl/plots.tcl $(PLOTS)
+	$(TCLSH) tcl/plots.tcl $(or $(RUN),$(BUILD)/signoff/issrim/spec) $(PLOTS)
 
 # block benches once at the four corner crossings, tabled in doc/crossings.rst
 .PHONY: crossings

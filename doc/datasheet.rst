@@ -44,6 +44,7 @@ schematic.
 ======
 
 The macro is the subcircuit ``issrim`` with the ports below, in this order.
+The control logic's ports are in section 3.4.
 
 .. list-table::
    :header-rows: 1
@@ -146,21 +147,89 @@ searches on the schematic (``tcl/trim.tcl``) and prints both codes. One gain
 code moves IOUT at the trim point by 0.09 to 0.17 uA near the codes that parts
 take, and one offset code moves ix by about 19 nA.
 
-The control logic, which is not built yet, is to hold both codes in one
-register loaded by one strobe, with reset values of 16 for the gain code and 0
-for the offset code.
+The control logic of section 3.4 holds both codes in one register loaded by
+one strobe, with reset values of 20 for the gain code (the nominal part's
+code) and 0 for the offset code, so an untrimmed part starts at a defined
+code.
+
+3.4 Control logic
+-----------------
+
+The control logic ``issrim_ctl`` (``rtl/issrim_ctl.sv``, synthesisable
+SystemVerilog) runs from a 16 MHz clock beside the macro and drives its EN,
+TEST, TRIM and OFS pins. Its ports are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - 16 MHz clock
+   * - RST_N
+     - in
+     - Asynchronous reset, low active, released on a clock edge
+   * - EN_REQ
+     - in
+     - Enable request, passed through two flops
+   * - LOAD
+     - in
+     - Loads GAIN_IN, OFS_IN and TEST_IN into the register on a clock edge
+   * - GAIN_IN[4:0], OFS_IN[5:0], TEST_IN
+     - in
+     - Gain code, signed offset code (bit 5 the sign) and TEST request
+   * - EN
+     - out
+     - To the macro's EN pin
+   * - READY
+     - out
+     - High when IOUT may be read
+   * - TRIM[4:0], OFS[5:0], TEST
+     - out
+     - To the macro's TRIM, OFS and TEST pins
+
+Its behaviour is as follows.
+
+- Reset sets EN, READY and TEST low, the gain code to 20 and the offset code
+  to 0, and starts the off timer.
+- EN rises when the synchronised request is high and the off timer has run
+  out. It falls on the first edge after the request falls.
+- The off timer counts 16,000 cycles (1 ms) from reset and from every fall of
+  EN, because vf returns to VDD through the filter resistor with a time
+  constant of about 180 us at tt and 220 us at ss_cold, and a start from a
+  charged vf reads high.
+- READY rises 6,400 cycles (400 us) after EN rises and falls with EN. The
+  count is the most the specification allows; the worst start-up measured on
+  the whole circuit is 399.5 us at ss_cold (section 4.2).
+- EN follows the request while TEST is high, because the trim runs with the
+  macro enabled, and READY stays low. A fall of TEST is a disable: EN falls
+  with it, the off timer runs, and EN rises again after it.
+- A LOAD that changes a code drops READY and restarts the READY count; a LOAD
+  of the same codes changes nothing.
+
+The defined wake-up is therefore 6,400 cycles (400 us) from EN to READY, plus
+two cycles of synchroniser and at most 16,000 cycles (1 ms) of off time after
+a fall of EN or a reset. ``make logic`` runs the logic's reset test and its
+self-checking bench around the real-number model; ``make flow`` builds it
+with the kit's stock OpenROAD flow (section 5).
 
 4 Characteristics
 =================
 
 The figures below come from ``signoff run signoff/issrim.toml`` of
-2026-12-24, on the committed design, with the core simulated from its
-extracted layout and the other cells from their schematics. It ran at the
-three corners tt (27 C, 1.8 V), ss_cold (-20 C, 1.62 V, resistors and
-capacitors high) and ff_hot (85 C, 1.98 V, resistors and capacitors low). The
-trim code is found at 27 C and 1.8 V at each corner's process and then held.
-Limits are the specification's, and the last column gives the status of the
-row in that run.
+2026-12-24 on the present circuit, with the core simulated from its extracted
+layout and the other cells from their schematics; the start-up rows come from
+``signoff sim signoff/issrim.toml startup`` and the filter and model rows from
+``signoff sim signoff/issrim.toml model`` at each corner, run on the same
+circuit after the whole-circuit start-up bench and the model bench were
+built. The runs cover the three corners tt (27 C, 1.8 V), ss_cold (-20 C,
+1.62 V, resistors and capacitors high) and ff_hot (85 C, 1.98 V, resistors and
+capacitors low). The trim code is found at 27 C and 1.8 V at each corner's
+process and then held. Limits are the specification's, and the last column
+gives the status of the row in those runs.
 
 .. list-table::
    :header-rows: 1
@@ -196,18 +265,30 @@ row in that run.
      - 7.51
      - none
      - printed
-   * - Start-up from EN to 5%, 25 mV 50 kHz input (us)
-     - 330.0
-     - 388.9
-     - 239.7
+   * - Start-up from the EN pin to 5% of the settled final value, 25 mV 50 kHz input, logic in the loop (us)
+     - 338.6
+     - 399.5
+     - 239.1
      - 400
-     - missed
+     - met
+   * - Start-up final value, drift between the last two 200 us windows (%)
+     - 0.0012
+     - 0.0001
+     - 0.0005
+     - 0.25
+     - met
+   * - Output error from its final value when READY rises (%)
+     - 2.21
+     - 4.78
+     - 0.63
+     - 5
+     - met
    * - Averaging-loop phase margin at 125 mV DC (deg)
      - 155.1
      - 154.3
      - 156.6
      - 55
-     - missed
+     - met
    * - Rectifier amplifier phase margin, least (deg)
      - 58.6
      - 69.6
@@ -225,7 +306,7 @@ row in that run.
      - 1.51
      - 1.88
      - 20
-     - missed
+     - met
    * - Supply current, full-scale input (uA)
      - 225.3
      - 221.2
@@ -250,6 +331,18 @@ row in that run.
      - 7.4
      - 5
      - missed
+   * - Filter pole (Hz)
+     - 887.3
+     - @SS_POLE@
+     - 1114.7
+     - 461 to 1245
+     - met
+   * - Model against transistors, 500 kHz sine, 250 mV peak (% of reading)
+     - 0.09
+     - @SS_AGREE@
+     - 0.47
+     - 1.5
+     - @SS_STATUS@
 
 The two amplifier margins come from decks that build the broken loop from the
 cells' own subcircuits, so they are schematic figures. The averaging loop's
@@ -263,11 +356,10 @@ measured.
 
 .. figure:: plots/core_error.png
 
-   Core error after trim against Ix at Iw = 10 uA, from the core_error runs of
-   the sign-off of the first whole circuit (schematic). ``make plots`` draws
-   it from a sign-off run's logs; it was not redrawn for the present design,
-   because gnuplot is not installed on the machine that ran it. Section 4.1
-   gives the present figures.
+   Core error after trim against Ix at Iw = 10 uA, one curve a corner, from
+   the core_error runs of ``signoff sim signoff/issrim.toml startup core_error
+   --samples 0 --out build/signoff/final`` of 2026-12-25 (extracted core),
+   drawn by ``make plots RUN=build/signoff/final/spec``.
 
 The table below gives the core error over Ix of 1 to 15 uA at Iw = 10 uA
 before trim (at the middle code 16) and after it, with the largest step of
@@ -318,12 +410,53 @@ then the Iw mirrors.
 
 .. figure:: plots/startup.png
 
-   IOUT after EN rises with a 25 mV peak 50 kHz input at code 16, from the
-   startup runs of the sign-off of the first whole circuit (schematic), not
-   redrawn for the present design for the reason above. The output overshoots
-   while Iw is still near the bleed level and settles from above. The present
-   design settles in 330 us at tt, 389 us at ss_cold and 240 us at ff_hot at
-   the nominal part's code 20 (startup, extracted core).
+   IOUT after the EN pin rises with a 25 mV peak 50 kHz input, the whole
+   circuit started by its control logic at the reset codes (gain 20, offset
+   0), from the startup runs of the same ``signoff sim`` run as section 4.1
+   (extracted core), drawn by ``make plots``.
+
+The start-up bench runs the whole circuit: ``issrim_ctl`` compiled for Icarus
+in ngspice's d_cosim, clocked at 16 MHz, drives EN, TEST, TRIM and OFS
+through bridges with 1.5 ns edges and 1 kOhm of driver resistance, and the
+chip's 10 uA reference is gated with EN. Reset is released 1 ms before
+EN_REQ rises, so the off timer has run out. Figures are timed from the EN
+pin. The final value is the mean over the last 200 us of a record that runs
+1.5 ms past EN, and its drift is the change from the 200 us before. The table
+below gives the figures at each corner (``signoff sim signoff/issrim.toml
+startup``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - EN to within 5% of the final value (us)
+     - 338.6
+     - 399.5
+     - 239.1
+   * - Final value (uA)
+     - 0.7536
+     - 0.7301
+     - 0.8235
+   * - Drift of the final value (%)
+     - 0.0012
+     - 0.0001
+     - 0.0005
+   * - EN to READY (us)
+     - 400.01
+     - 400.01
+     - 400.01
+   * - Error from the final value when READY rises (%)
+     - 2.21
+     - 4.78
+     - 0.63
+
+The output rises from zero while Iw is still near the bleed level and settles
+from below. At ss_cold only 0.5 us separates the start-up from READY, and the
+output is 4.78% from its final value when READY rises (section 4.6).
 
 4.3 Untrimmed gain
 ------------------
@@ -347,20 +480,175 @@ schematic). With each sample trimmed and nulled, the RMS error at 35 kHz and
 250 mV peak is at most 0.95% over the 20 samples (rms_low mismatch run,
 extracted core).
 
-4.5 Limits of use
+4.5 Real-number model
+---------------------
+
+The real-number model ``issrim_model`` (``model/``) has the macro's pins and
+one SystemVerilog module a block, each written as its equation in the table
+below. It runs in Icarus at a 5 ns step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Block
+     - Equation
+     - Parameters, from the model bench
+   * - gm
+     - i = Gm v (1 - k v²) + i_os - i_dac
+     - Gm and k from the pins to ix at 176.8 and 250 mV DC; i_os from the two
+       polarities
+   * - offset DAC
+     - i_dac = -sign(OFS) abs(OFS) step
+     - step from codes -31 and +31
+   * - rect
+     - ix = abs(i) on the static curve, less a dead-zone charge Q_DZ a
+       crossing, through an output mirror whose time constant grows as its
+       current falls (charge Q_MIRROR)
+     - static curve from 0 to 20 uA; Q_DZ and Q_MIRROR fitted to the rect
+       alone at 1 uA peak, 500 kHz (mean and RMS)
+   * - trim DAC
+     - code = TRIM
+     - none
+   * - core
+     - iout = min(ix²/iw (1 + e(ix/iw, iw, code)), i_clip)
+     - e from operating points in TEST mode over Iw 0.05 to 10 uA and Ix/Iw 0
+       to 10 at the trim code, and at every code at Iw = 10 uA; i_clip from
+       the same points
+   * - lpf and copies
+     - tau dvf/dt = vl - vf, vl = VDD - RL iout; IOUT = (VDD - vf)/RL;
+       iw_target = K (VDD - vf)/RL + i_bleed; tau_w diw/dt = iw_target - iw,
+       tau_w = Q_IW/(iw + i_bleed)
+     - tau from the filter's AC deck (the lpf bench's deck); RL and the
+       copies' limit from two DC points; i_bleed from a transient at zero
+       input; K fitted to the transistors' DC reading at 176.8 mV; Q_IW
+       fitted to the whole circuit's start-up at 25 mV
+
+With EN low the model holds the output at zero and lets vf relax toward VDD
+with the filter's time constant, as the circuit does. The model bench
+(``signoff sim signoff/issrim.toml model``, one run a corner) trims and nulls
+the transistor macro, measures the blocks through the corner's models and
+netlists, writes the parameters into its run folder, and runs the model and
+the transistors on the same 500 kHz, 250 mV peak sine. The transistor sine
+starts from the DC state of equal RMS and is read as the limit of three
+40 us windows after 10 us, which takes about 100 s against the rms bench's 11
+minutes. ``make model_parameters`` copies the three corners' parameters to
+``model/issrim_<corner>.svh``, generated files from which ``make model`` and,
+at tt, the logic bench take them. The parameters at each corner are given in
+the table below (model bench runs of 2026-12-25).
+
+@PARAMS@
+
+The table below gives the agreement at each corner. The transistor sine's own
+RMS error is set beside the rms row of the sign-off, which it must repeat
+within 0.2%.
+
+@AGREE@
+
+The model is set beside the transistors' own small-signal, crest-factor and
+start-up figures in the table below. The model's 25 mV and twelve-tone
+figures come from ``make model`` (``doc/model_sweeps.rst``, the Issrim model
+sweeps), the transistors' from the rms_small and crest rows of the sign-off
+and the startup runs of section 4.2.
+
+@BESIDE@
+
+@DIFFER@
+
+.. figure:: plots/model_crest.png
+
+   Error of the model against crest factor at 250 mV peak: in-phase tones,
+   bipolar pulse trains, sines and a multicarrier symbol, at the three
+   corners (``make model``, model).
+
+.. figure:: plots/model_range.png
+
+   Error of the model against sine peak at 35, 100 and 500 kHz at the three
+   corners (``make model``, model).
+
+4.6 Limits of use
 -----------------
 
 Three figures of the specification are not met. One of the 20 mismatch
 samples keeps 0.607 uA of core error after trim against 0.6 uA (section 4.1).
-A 25 mV peak sine at 500 kHz
-reads 12.2% low at tt and 17.8% low at ss_cold, because the signal
-current charges the rectifier's input node while both halves are off, and that
-charge never reaches the core (rect_small: 11.8% of the mean lost at 1 uA peak
-at tt). Signals whose crest factor is well above that of a sine read high:
-twelve in-phase tones of 250 mV total peak read 12.5% high at tt. All three
-stand open in the sign-off's pending list.
+A 25 mV peak sine at 500 kHz reads 12.2% low at tt and 17.8% low at ss_cold,
+because the signal current charges the rectifier's input node while both
+halves are off, and that charge never reaches the core (rect_small: 11.8% of
+the mean lost at 1 uA peak at tt). Signals whose crest factor is well above
+that of a sine read high: twelve in-phase tones of 250 mV total peak read
+12.5% high at tt. All three stand open in the sign-off's pending list.
 
-5 Layout and area
+Four met figures have thin margins, listed in the table below so that a user
+can judge them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 14 26
+
+   * - Figure
+     - Worst
+     - Limit
+     - Run
+   * - Start-up from EN at ss_cold (us)
+     - 399.5
+     - 400
+     - startup, extracted core
+   * - Output error when READY rises at ss_cold (%)
+     - 4.78
+     - 5
+     - startup, extracted core
+   * - Rectifier amplifier phase margin at ff_hot (deg)
+     - 47.2
+     - 45
+     - rect_loop, schematic
+   * - Supply current at full scale, tt (uA)
+     - 225.3
+     - 270
+     - rms, extracted core
+
+The READY count of 6,400 cycles is the most the specification allows, and it
+lies 0.5 us after the worst start-up. A filter pole nearer 1 kHz would add
+margin, but the filter keeps only 35.1 dB against the 70 kHz ripple of a
+35 kHz input at the ss_cold_rc_low crossing, against 35 dB.
+
+5 Control logic implementation
+==============================
+
+The control logic runs through the kit's stock OpenROAD flow
+(``$FLOW_HOME``, platform sky130hd) with a 62.5 ns clock, the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a hold margin of
+0.1 ns and a fixed die of 70 by 70 um. The flow bench times the routed block
+with each corner's library loaded alone and a 5% derate. The table below gives
+its figures (``signoff sim signoff/issrim.toml flow``, 2026-12-25).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - Routing DRC and antenna violations
+     - 0
+     - 0
+   * - Worst slack, slow corner (ns)
+     - 0.600
+     - at least 0
+   * - Worst slack, fast corner (ns)
+     - 0.110
+     - at least 0
+   * - Standard cells, fill and taps excluded
+     - 182
+     - none
+   * - Cell area (um²)
+     - 2,137
+     - none
+
+Both worst slacks are on hold. The logic's own bench (``signoff sim
+signoff/issrim.toml logic``) runs its reset test and the self-checking bench
+around the model at its typical parameters: @LOGIC@
+
+6 Layout and area
 =================
 
 .. figure:: plots/core_layout.png

@@ -407,3 +407,78 @@ fast (ff, -40 C, 1.95 V) Liberty, each loaded alone with a 5% derate.
     still enters the 5% band before READY rises (1.6% at worst after the TEST
     exit). The bench therefore checks every off time and every READY count to
     the cycle, and it catches the fault there (five failures).
+
+8 Real-number model and whole circuit
+=====================================
+
+The figures below come from ``signoff sim signoff/issrim.toml model`` and
+``signoff sim signoff/issrim.toml startup`` at tt, ss_cold and ff_hot, with the
+core simulated from its extracted layout.
+
+8.1 The logic's outputs reversed ngspice's time
+    With the d_cosim outputs leaving Icarus on the clock edge, an output
+    could fall inside an analog step that Icarus had already passed, and
+    ngspice stopped with a time reversal error. The outputs now leave 500 ns
+    after their edge, longer than the largest analog step, and every figure
+    is timed from the EN pin. A reset held low from time zero gave Icarus no
+    falling edge, so the registers stayed unknown; the stimulus now drops
+    RST_N by an edge 1 ns after the start.
+
+8.2 The core table as a transient took over 26 minutes a corner
+    The first model bench stepped Ix, Iw and the trim code through one
+    transient of about 5 ms on the extracted core, and the run was stopped by
+    the 30-minute time-out at tt before the table was read. Below Iw = 2 uA
+    the core in TEST mode, fed by ideal current sources, rings between 0.7
+    and 1.2 V at vl, and 25 us of that took 84 s. The model needs the static
+    curve, so each point is now an operating point, and the Iw grid and the
+    code table run as two ngspice sessions side by side: 3 to 5 minutes a
+    corner.
+
+8.3 The TEST-mode core has a high state below Iw = 1 uA
+    At Iw of 0.05 to 0.2 uA the operating point from Ix/Iw = 1 or 1.5 upward
+    sits at the core's clipping current, about 100 uA, and a DC sweep that
+    follows the low state from Ix = 0 leaves it at Ix/Iw = 1.25 for
+    Iw = 50 nA. At Iw = 1 and 2 uA the error rises to 8 to 27 times Iw
+    between Ix/Iw = 2 and 5 before it falls again. The table keeps what the
+    operating points give, so the model's low-level and high-crest figures
+    carry this behaviour. Not mended in this revision; the datasheet's model
+    section sets those figures beside the transistors'.
+
+8.4 The start-up margin at ss_cold is half a microsecond
+    With the final value taken where it drifts under 0.25% and the logic's
+    reset codes (gain 20, offset 0), the start-up at ss_cold is 399.5 us
+    against 400 us (338.6 us at tt, 239.1 us at ff_hot), where the shorter
+    bench gave 388.9 us. A pole nearer 1 kHz would shorten it, but the filter
+    keeps only 35.1 dB against the 70 kHz ripple at the ss_cold_rc_low
+    crossing (``make crossings``), against 35 dB, so the pole cannot rise.
+    The READY count stays at 6,400 cycles, the most the specification
+    allows, 0.5 us after the worst start-up, and the output is 4.78% from
+    its final value when READY rises at ss_cold, against 5%.
+
+8.5 The model read the DC input 3% low
+    The model's first full run at tt read 6.86 uA for the 176.8 mV DC input,
+    against 7.07 uA on the transistors, though its Gm, rectifier and TEST-mode
+    core table came from the same corner. The TEST-mode table sets IOUT
+    against Ix and Iw at the pins, but in the closed loop Iw is the return
+    copy, which the trim does not see. The model now carries the ratio of the
+    Iw return to IOUT, fitted so that its DC reading matches the
+    transistors'; the agreement row is judged on the sine.
+
+8.6 A fixed start delay failed the logic bench at full scale
+    The first model carried the start-up as a delay of 249 us before the core
+    conducts, fitted to the transistors' start-up at 25 mV. Around it the
+    logic bench read a full-scale start 8.4% low when READY rose (44
+    failures). The transistors do otherwise: at 250 mV peak and 50 kHz they
+    rise from below and stay within 5% from about 190 us at tt (the startup
+    deck with that input, outside the sign-off), while at 25 mV they jump to
+    about 1.7 uA and settle from above. A lag in the core, tau = Q/(ix + iw),
+    moved the model's 500 kHz reading from 7.05 to 7.54 uA at Q = 10 pC. The
+    lag therefore sits in the Iw return, tau_w = Q_IW/(iw + i_bleed), which a
+    steady signal does not see (7.0523 uA at every Q_IW tried), and Q_IW is
+    fitted to the start-up at 25 mV; the delay takes only what the charge
+    cannot give.
+
+8.7 The rect fit read none of the rect bench's figures
+    The reader of the model's output took names of letters and underscores
+    only, so mean_0 to rms_5 of the rect bench were never read and the fit
+    stopped. Names may now hold digits, with a test.

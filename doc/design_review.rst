@@ -267,3 +267,130 @@ below were each run on the design as it now stands.
        source resistors.
      - core_error and noise on the extracted core: core_error 0.088 uA at
        tt, 0.148 uA at ss_cold, 0.141 uA at ff_hot; noise 1.65 nA at tt, 1.88 nA at ff_hot against 20 nA.
+
+5 Cases of the review of the model, logic and flow plan
+=======================================================
+
+The plan for the real-number model, the control logic, its flow and the
+whole circuit under its logic was reviewed before they were built. The cases
+below were each run on the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - W1
+     - READY at 400 us had no proven margin: the start-up bench stopped at
+       700 us, before its final value was shown to settle, and a model loop
+       that settles in 1.14 RC could not see a READY count that is too short.
+     - serious
+     - The start-up bench runs 1.5 ms past EN and takes the final value over
+       its last 200 us, with its drift as a row; the error at READY is a row;
+       the READY count stays 6,400 cycles, the most allowed, and the model
+       carries the start-up through the Iw mirror's fitted gate charge.
+     - startup, startup_final_drift and startup_ready_error at every corner
+       (extracted core): 399.5 us at ss_cold, drift at most 0.0012%, error at
+       READY 4.78% at ss_cold. Met, with 0.5 us of margin (design notes 8.4).
+       logic_bench with the model: @W1LOGIC@
+   * - W2
+     - Leaving TEST restarted READY with no off time, so the next reading
+       started from the trim point's charge on vf.
+     - serious
+     - A fall of TEST is a disable: EN falls, the off timer runs and READY
+       counts after EN rises again.
+     - logic_bench, a TEST exit followed by a 25 mV input: @W2LOGIC@
+   * - W3
+     - The start-up was timed from EN_REQ while reset starts the off timer.
+     - medium
+     - Timed from the EN pin; reset released 1 ms before EN_REQ.
+     - startup at every corner: EN to READY 400.01 us, READY 0.5 us after the
+       worst start-up. Met.
+   * - W4
+     - The model's equations could not show the small-signal or crest errors.
+     - medium
+     - The rect's loss is fitted at 0.1, 1 and 10 uA peak and 35 and
+       500 kHz; the core's table spans Iw 0.05 to 10 uA and Ix/Iw 0 to 10.
+       The core carries no time constant of its own: a lag in the core moved
+       the 500 kHz reading by several percent, so the slow part of the loop
+       is placed in the Iw mirror instead (design notes 8.6).
+     - model_agreement at every corner: @W4AGREE@. Beside rms_small and crest
+       the model differs by more than 1.5% of reading (datasheet section
+       4.5). Open as a finding, not as a row.
+   * - W5
+     - The flow stopped before placement, because the platform names only
+       the typical library.
+     - medium
+     - The flow script sets SLOW_LIB_FILES and FAST_LIB_FILES from the kit
+       and HOLD_SLACK_MARGIN, and times each corner alone.
+     - flow_violations 0, flow_slack_slow 0.600 ns, flow_slack_fast
+       0.110 ns. Met.
+
+6 Findings of the review of the drawn core
+==========================================
+
+The landed design with its drawn core was reviewed by reading its decks, run
+folders and documents and by one run of CI on a clean clone. The findings
+below were each answered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - G1
+     - The start-up bench ended before its final value settled.
+     - serious
+     - As W1.
+     - startup_final_drift at every corner: at most 0.0012% against 0.25%.
+       Met.
+   * - G2
+     - The datasheet marked start-up, loop phase margin and noise as missed,
+       and gave a reset gain code of 16.
+     - minor
+     - Statuses corrected; the reset gain code is 20 in the logic and every
+       document.
+     - Datasheet sections 3.3, 3.4 and 4, read against the runs they name.
+   * - G3
+     - The plots showed an earlier design.
+     - minor
+     - gnuplot installed; ``make plots`` takes a run's spec folder and names
+       it in each plot's title.
+     - core_error.png and startup.png redrawn from ``signoff sim ...
+       startup core_error --out build/signoff/final`` of 2026-12-25.
+   * - G4
+     - rect_small was said to be printed at every corner, but no row names it,
+       so the sign-off never runs it.
+     - minor
+     - Its comment now says that the sign-off does not run it; the model
+       bench measures the same loss at every corner.
+     - model bench figures rect_loss_1ua_500k_pct: 10.3% at tt, 12.7% at
+       ss_cold, 6.7% at ff_hot.
+   * - G5
+     - Thin margins: rect_stability, start-up, supply current.
+     - minor
+     - Recorded as limits of use.
+     - Datasheet section 4.6: 47.2 against 45 degrees, 399.5 against 400 us,
+       225.3 against 270 uA.
+   * - G6
+     - The README called every figure schematic, as signoff labels them.
+     - minor
+     - The README marks each figure model, schematic or extracted and says
+       why signoff labels them schematic.
+     - README section 1.
+   * - G7
+     - The rms bench at ss_cold takes 11 minutes, and the model bench and a
+       longer start-up had to fit in CI's 30 minutes.
+     - medium
+     - The model bench's transistor sine is read from three 40 us windows;
+       its core table is operating points in two sessions side by side; the
+       start-up runs 2.5 ms with event-driven clock edges.
+     - CI on a clean clone: @G7CI@.

@@ -198,6 +198,7 @@ module issrim_bench;
                 $finish;
             end
             $fdisplay(out, "time iout");
+            $fdisplay(out, "%.9e %.9e", $realtime * 1e-9, iout);
             repeat ($rtoi(start_s / 1e-6)) begin
                 #1000;
                 $fdisplay(out, "%.9e %.9e", $realtime * 1e-9, iout);

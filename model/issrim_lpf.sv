@@ -7,7 +7,13 @@
 `timescale 1ns/1ps
 
 // tau dvf/dt = vl - vf, vl = VDD - RL iout
-// iw = (VDD - vf)/RL + i_bleed, IOUT = (VDD - vf)/RL, each copy up to I_COPY
+// iw = K_RETURN (VDD - vf)/RL + i_bleed, IOUT = (VDD - vf)/RL, each copy up to I_COPY
+// K_RETURN is the Iw copy against the IOUT copy, which the trim at TEST
+// does not see.
+// tau_w diw/dt = iw_target - iw, tau_w = Q_IW / (iw + i_bleed)
+// The Iw nfet mirror's gates charge from its own current, so the return
+// lags most at low Iw: the output overshoots at a small input and settles
+// from above, while a steady signal does not see the lag.
 // The capacitor sits between vf and VDD, so its voltage VDD - vf is the state:
 // it starts empty at power-up, as the circuit's does. With EN low the core
 // carries no current, so vl sits at VDD and vf relaxes toward it, while the
@@ -17,7 +23,9 @@ module issrim_lpf #(
     parameter real TAU     = `ISSRIM_LPF_TAU,     // s
     parameter real RL      = `ISSRIM_LPF_RL,      // Ohm
     parameter real I_COPY  = `ISSRIM_LPF_I_COPY,  // A, most that a copy carries
-    parameter real I_BLEED = `ISSRIM_LPF_I_BLEED  // A, at IBIAS = 10 uA
+    parameter real I_BLEED = `ISSRIM_LPF_I_BLEED, // A, at IBIAS = 10 uA
+    parameter real K_RETURN = `ISSRIM_LPF_K_RETURN, // Iw copy over IOUT copy
+    parameter real Q_IW     = `ISSRIM_LPF_Q_IW      // C, Iw mirror gate charge
 ) (
     input  real  vdd,     // V
     input  real  iout,    // A, core output
@@ -31,6 +39,7 @@ module issrim_lpf #(
     real across = 0.0;   // V, VDD - vf
     real copy;
     real dt;
+    real target, tau_w;
 
     initial begin
         vf = 0.0;
@@ -45,7 +54,13 @@ module issrim_lpf #(
         vf = vdd - across;
         copy = (vdd - vf) / RL;
         if (copy > I_COPY) copy = I_COPY;
-        iw = copy + I_BLEED * ibias / 10e-6;
+        target = K_RETURN * copy + I_BLEED * ibias / 10e-6;
+        if (on !== 1'b1) begin
+            iw = 0.0;
+        end else begin
+            tau_w = Q_IW / (iw + I_BLEED);
+            iw = iw + (target - iw) * dt / (tau_w + dt);
+        end
         icopy = (on === 1'b1) ? copy : 0.0;
     end
 endmodule

@@ -7,7 +7,7 @@
 `timescale 1ns/1ps
 
 // The core's error is tabled against the code itself, so the DAC passes the
-// code on as a number. An unknown bit reads as the nominal code 16.
+// code on as a number. An unknown bit reads as the middle code 16.
 module issrim_trimdac (
     input  logic [4:0] trim,
     output real        code

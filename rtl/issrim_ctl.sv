@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 module issrim_ctl #(
-    parameter int OFF_CYCLES   = 16000,
-    parameter int READY_CYCLES = 6400,
-    parameter logic [4:0] GAIN_RESET = 5'd20
+    parameter int OFF_CYCLES   = 16000,   // 1 ms at 16 MHz: vf returns to VDD (RC 219 us at ss_cold)
+    parameter int READY_CYCLES = 6400,    // 400 us, the most the specification allows; worst start-up 399.5 us (ss_cold)
+    parameter logic [4:0] GAIN_RESET = 5'd20  // the nominal part's gain code
 ) (
     input  logic       CLK,
     input  logic       RST_N,

@@ -14,7 +14,7 @@ namespace eval model {
     variable grid_iw_ua  {0.05 0.1 0.2 0.5 1 2 5 10}
     variable grid_ratio  {0 0.25 0.5 0.75 1 1.5 2 3 4 5 7 10}
     # every trim code at Iw = 10 uA, at these Ix/Iw
-    variable code_ratio  {1 1.5 2 3}
+    variable code_ratio  {1 2 3}
     variable code_iw_ua  10.0
 
     # rectifier alone: static levels and the six transient points
@@ -42,12 +42,12 @@ namespace eval model {
 # decks
 # ---------------------------------------------------------------------------
 
-# gm, rect and the offset DAC from the bias cell at DC, the bleed, and the filter
+# gm, rect and the offset DAC from the bias cell at DC, and the bleed
 proc model::front_deck {folder header netlist vdd} {
     file mkdir $folder
     set deck [file join $folder front.sp]
     set handle [open $deck w]
-    puts $handle "model front bench: gm, rect and offset DAC at DC, bleed, filter pole
+    puts $handle "model front bench: gm, rect and offset DAC at DC, bleed
 .include [file normalize $header]
 .include [file normalize $netlist]
 
@@ -90,10 +90,6 @@ rofs1   ofs1_s  OFS1 1k
 rofs0   ofs0_s  OFS0 1k
 xofsdac VDD 0 ibgm OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 isp isn offsetdac
 
-* filter alone, driven at vl, vf loaded by the amplifier gate
-vlf     vlf     0    dc [expr {$vdd - 0.45}] ac 1
-xlpf    VDD vlf vff lpf
-cgf     vff     VDD  50f
 .end"
     close $handle
     return $deck
@@ -221,15 +217,45 @@ proc model::front {folder header netlist vdd} {
             "tran 20n 20u" \
             "meas tran bleed_avg avg i(vbleed) from=10u to=20u"] "\n"]]
         dict set result bleed [expr {abs([spice::value $text bleed_avg])}]
-
-        set text [spice::command session [join [list \
-            "ac dec 50 10 1meg" \
-            "meas ac f_pole when vdb(vff)=-3.0103 fall=1"] "\n"]]
-        dict set result f_pole [spice::value $text f_pole]
     } finally {
         spice::close_session session
     }
+    dict set result f_pole [model::lpf_pole [file join $folder lpf] $header $netlist $vdd]
     return $result
+}
+
+# filter pole from the filter's own AC deck, benches/blocks/lpf_ac.sp, the same
+# deck that the lpf bench of the sign-off runs, with the corner's models and
+# cells in place of its own include
+proc model::lpf_pole {folder header netlist vdd} {
+    variable root
+    file mkdir $folder
+    set lines [split [spice::read_file [file join $root benches blocks lpf_ac.sp]] "\n"]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp -nocase {^\s*\.include} $line]} {
+            lappend body $line
+        }
+    }
+    set deck [file join $folder lpf_ac.sp]
+    set handle [open $deck w]
+    puts $handle [join [concat [list [lindex $lines 0] \
+        ".include [file normalize $header]" ".include [file normalize $netlist]"] $body] "\n"]
+    close $handle
+    set here [pwd]
+    cd $folder
+    try {
+        if {[catch {exec ngspice -n -b lpf_ac.sp 2>@1} output]} {
+            error "filter AC deck failed: $output"
+        }
+    } finally {
+        cd $here
+    }
+    spice::check $output
+    if {![regexp -line {^f_pole_hz\s*=\s*(\S+)} $output -> pole] || ![string is double -strict $pole]} {
+        error "no f_pole_hz in the filter AC deck's output"
+    }
+    return $pole
 }
 
 # static curve and the six transient points of the rect alone
@@ -282,114 +308,95 @@ proc model::rect {folder header netlist vdd} {
     return $result
 }
 
-# piecewise-linear list from (time, value) holds with 100 ns edges
-proc model::staircase {holds} {
-    set points {}
-    set last {}
-    foreach {start value} $holds {
-        if {$last ne {}} {
-            lappend points [format %.9g $start] $last
-        }
-        lappend points [format %.9g [expr {$start + 100e-9}]] $value
-        set last $value
-    }
-    return [join $points " "]
-}
 
 # core error table, every trim code at 10 uA, and the clipping current
+# Each point is an operating point in TEST mode. A transient staircase was tried
+# first: below Iw = 2 uA the TEST-mode loop, fed by ideal current sources,
+# rings between 0.7 and 1.2 V at vl, and the run took over 26 minutes a
+# corner (design notes 8.2), while the model needs the static curve. The Iw
+# grid and the code table run as two decks side by side, one ngspice each.
 proc model::core {folder header netlist vdd code} {
     variable grid_iw_ua
     variable grid_ratio
     variable code_ratio
     variable code_iw_ua
 
-    # Iw grid at the trim code, each row from Ix = 0 upwards. Below about
-    # 1 uA the loop latches high once Ix/Iw passes about 1.5 and stays there at
-    # Ix = 0, so every row starts from 10 us at Iw = 10 uA, which releases it.
-    set ixt {}
-    set iwt {}
-    set windows {}
-    set t 0.0
-    foreach iw $grid_iw_ua {
-        set hold [expr {$iw < 1.0 ? 40e-6 : 20e-6}]
-        lappend ixt $t 0
-        lappend iwt $t 10e-6
-        set t [expr {$t + 10e-6}]
-        foreach ratio $grid_ratio {
-            lappend ixt $t [expr {$ratio * $iw * 1e-6}]
-            lappend iwt $t [expr {$iw * 1e-6}]
-            set t [expr {$t + $hold}]
-            lappend windows grid $iw $ratio [expr {$t - $hold / 4.0}] $t
-        }
-    }
-
-    # then every code at 10 uA: 25 us for the DAC to settle, 12 us a point
     set trims {}
     foreach bit {4 3 2 1 0} {
         lappend trims [list 0.0 [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]]
     }
-    for {set trial 0} {$trial < 32} {incr trial} {
-        foreach bit {4 3 2 1 0} index {0 1 2 3 4} {
-            set list [lindex $trims $index]
-            lappend list $t [expr {(($trial >> $bit) & 1) ? $vdd : 0.0}]
-            lset trims $index $list
-        }
-        lappend iwt $t [expr {$code_iw_ua * 1e-6}]
-        lappend ixt $t 0
-        set t [expr {$t + 25e-6}]
-        foreach ratio $code_ratio {
-            lappend ixt $t [expr {$ratio * $code_iw_ua * 1e-6}]
-            lappend iwt $t [expr {$code_iw_ua * 1e-6}]
-            set t [expr {$t + 12e-6}]
-            lappend windows code $trial $ratio [expr {$t - 4e-6}] $t
-        }
-    }
+    set pins [list "0 0" "0 [expr {$code_iw_ua * 1e-6}]" [lmap list $trims {join $list " "}]]
+    set grid_deck [model::core_deck [file join $folder grid] $header $netlist $vdd {*}$pins]
+    set code_deck [model::core_deck [file join $folder codes] $header $netlist $vdd {*}$pins]
 
-    # back to the code for the end
-    foreach bit {4 3 2 1 0} index {0 1 2 3 4} {
-        set list [lindex $trims $index]
-        lappend list $t [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
-        lset trims $index $list
+    # Iw grid at the trim code, an operating point each. Below Iw = 1 uA the
+    # low state ends near Ix/Iw = 1 to 1.5 and the core sits at its clipping
+    # current (a DC sweep that follows the low state ends at 1.25 for
+    # Iw = 50 nA); the table keeps what the operating point finds.
+    # The operating point takes the sources' DC values, so the code is set
+    # by alter, as in the code table.
+    set grid_windows {}
+    set grid_commands {}
+    foreach bit {4 3 2 1 0} {
+        lappend grid_commands "alter vtrim$bit dc=[expr {(($code >> $bit) & 1) ? $vdd : 0.0}]"
     }
-    set stop [expr {$t + 40e-6}]
-
-    set deck [model::core_deck $folder $header $netlist $vdd \
-        [model::staircase $ixt] [model::staircase $iwt] [lmap list $trims {model::staircase $list}]]
-    set session [spice::open_session $deck]
-    set result [dict create windows $windows]
-    try {
-        set measures {}
-        set index 0
-        foreach {kind key ratio from to} $windows {
-            lappend measures "meas tran w$index avg v(xdut.vl) from=$from to=$to"
+    set index 0
+    foreach iw $grid_iw_ua {
+        foreach ratio $grid_ratio {
+            lappend grid_windows grid $iw $ratio 0 0
+            lappend grid_commands "alter iwt dc=[expr {$iw * 1e-6}]" "alter ixt dc=[expr {$ratio * $iw * 1e-6}]" \
+                "op" "let w$index = v(xdut.vl)" "print w$index"
             incr index
         }
-        set text [spice::command session [join [concat \
-            [list "save v(xdut.vl) i(vout)" "tran 1u $stop 0 1u"] $measures] "\n"]]
-        set vl {}
-        for {set index 0} {$index < [llength $windows] / 5} {incr index} {
-            lappend vl [spice::value $text w$index]
-        }
-        dict set result vl $vl
+    }
 
-        # IOUT against vl at two DC points; the operating point takes the
-        # sources' DC values
-        set commands [list "alter iwt dc=10u"]
+    # every code at 10 uA
+    set code_windows {}
+    set code_commands [list "alter iwt dc=[expr {$code_iw_ua * 1e-6}]"]
+    set index 0
+    for {set trial 0} {$trial < 32} {incr trial} {
         foreach bit {4 3 2 1 0} {
-            lappend commands "alter vtrim$bit dc=[expr {(($code >> $bit) & 1) ? $vdd : 0.0}]"
+            lappend code_commands "alter vtrim$bit dc=[expr {(($trial >> $bit) & 1) ? $vdd : 0.0}]"
         }
-        spice::command session [join $commands "\n"]
+        foreach ratio $code_ratio {
+            lappend code_windows code $trial $ratio 0 0
+            lappend code_commands "alter ixt dc=[expr {$ratio * $code_iw_ua * 1e-6}]" \
+                "op" "let w$index = v(xdut.vl)" "print w$index"
+            incr index
+        }
+    }
+
+    set grid [spice::open_session $grid_deck]
+    try {
+        set codes [spice::open_session $code_deck]
+        try {
+            spice::send grid [join $grid_commands "\n"]
+            spice::send codes [join $code_commands "\n"]
+            set vl {}
+            foreach name {grid codes} windows [list $grid_windows $code_windows] {
+                set text [spice::receive $name]
+                for {set index 0} {$index < [llength $windows] / 5} {incr index} {
+                    lappend vl [spice::value $text w$index]
+                }
+            }
+        } finally {
+            spice::close_session codes
+        }
+        set result [dict create windows [concat $grid_windows $code_windows] vl $vl]
+
+        # IOUT against vl at two DC points at the trim code
+        spice::command grid "alter iwt dc=10u"
         set calibration {}
         foreach ix {5 15} {
-            set text [spice::command session "alter ixt dc=${ix}u\nop\nprint i(vout) v(xdut.vl)"]
+            set text [spice::command grid "alter ixt dc=${ix}u\nop\nprint i(vout) v(xdut.vl)"]
             lappend calibration [spice::value $text i(vout)] [spice::value $text v(xdut.vl)]
         }
 
         # the copies' own limit, at Ix = 40 uA
-        dict set result copy_clip [spice::measure session "alter ixt dc=40u\nop\nprint i(vout)" i(vout)]
+        dict set result copy_clip [spice::measure grid "alter ixt dc=40u\nop\nprint i(vout)" i(vout)]
         dict set result calibration $calibration
     } finally {
-        spice::close_session session
+        spice::close_session grid
     }
     return $result
 }
@@ -704,6 +711,8 @@ proc model::extract {folder header netlist corner temp vdd sine} {
     dict set parameters rect_qdz_fc 0.0
     dict set parameters rect_qmirror_fc 0.0
     dict set parameters t_start_us 0.0
+    dict set parameters return_ratio 1.0
+    dict set parameters iw_q_pc 0.0
 
     # fits: rect charges, then the start delay
     set include [file join $folder issrim_params.svh]
@@ -715,11 +724,58 @@ proc model::extract {folder header netlist corner temp vdd sine} {
     model::write_include $include $parameters "$corner, model bench fit"
     set fitted [model::rect_run $icarus $include $q_dz $q_mirror]
 
+    # The Iw return against IOUT in the closed loop, which the TEST-mode table
+    # does not see, fitted so that the model's DC reading at 176.8 mV, at the
+    # trim and offset codes, matches the transistors'. IOUT goes about as the
+    # inverse square root of the ratio.
+    set want [expr {([dict get $figures dc_positive_ua] + [dict get $figures dc_negative_ua]) / 2.0}]
+    set ratio 1.0
+    foreach round {1 2 3} {
+        dict set parameters return_ratio $ratio
+        model::write_include $include $parameters "$corner, model bench fit"
+        set run [model::macro_run $icarus $include [list vdd=$vdd trim=$code ofs=$offset_code \
+            peak=0.25 first=500e3 settle=10e-6 average=2e-6]]
+        set got [expr {([dict get $run dc_positive_ua] + [dict get $run dc_negative_ua]) / 2.0}]
+        set ratio [expr {$ratio * ($got / $want) ** 2}]
+    }
+    dict set parameters return_ratio $ratio
+    model::write_include $include $parameters "$corner, model bench fit"
+
+    # The Iw mirror's gate charge, fitted by halving so that the model's
+    # start-up at 25 mV and the logic's reset codes matches the transistors';
+    # the start delay takes only what the charge cannot give.
     set base [list vdd=$vdd trim=20 ofs=0 peak=0.025 first=50e3]
+    set want [dict get $startup_us $corner]
+    set low 0.0
+    set high 20.0
+    foreach {q name} [list $high high] {
+        dict set parameters iw_q_pc $q
+        model::write_include $include $parameters "$corner, model bench fit"
+        lassign [model::startup_run $icarus $include $base] at_high
+        if {$at_high < $want} {
+            set low $high
+        }
+    }
+    for {set index 0} {$index < 12 && $low < $high} {incr index} {
+        set middle [expr {0.5 * ($low + $high)}]
+        dict set parameters iw_q_pc $middle
+        model::write_include $include $parameters "$corner, model bench fit"
+        lassign [model::startup_run $icarus $include $base] settle
+        if {$settle < $want} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    dict set parameters iw_q_pc [expr {0.5 * ($low + $high)}]
+    model::write_include $include $parameters "$corner, model bench fit"
     lassign [model::startup_run $icarus $include $base] plain
-    dict set parameters t_start_us [expr {max(0.0, [dict get $startup_us $corner] - $plain)}]
-    model::write_include $include $parameters "$corner, model bench of [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
+    # the 5% point jumps where the output's overshoot meets the band, so a
+    # delay is added only where the charge leaves the start-up over 2% short
+    dict set parameters t_start_us [expr {$want - $plain > 0.02 * $want ? $want - $plain : 0.0}]
+    model::write_include $include $parameters "$corner, model bench of signoff/issrim.toml, [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
     lassign [model::startup_run $icarus $include $base] startup
+    lassign [model::startup_run $icarus $include [list vdd=$vdd trim=20 ofs=0 peak=0.25 first=50e3]] startup_full
     puts stderr [format "fits (%d s)" [expr {[clock seconds] - $clock}]]
 
     model::write_parameters [file join $folder parameters.txt] $parameters \
@@ -739,6 +795,9 @@ proc model::extract {folder header netlist corner temp vdd sine} {
     dict set figures rect_qdz_fc [dict get $parameters rect_qdz_fc]
     dict set figures rect_qmirror_fc [dict get $parameters rect_qmirror_fc]
     dict set figures t_start_us [dict get $parameters t_start_us]
+    dict set figures return_ratio [dict get $parameters return_ratio]
+    dict set figures iw_q_pc [dict get $parameters iw_q_pc]
+    dict set figures startup_full_model_us $startup_full
     dict set figures startup_model_us $startup
     dict set figures startup_transistors_us [dict get $startup_us $corner]
 
@@ -759,8 +818,10 @@ proc model::extract {folder header netlist corner temp vdd sine} {
     # worst core error on the Iw grid within the sine's range (Ix/Iw up to 1.5, Iw 5 and 10 uA), % of Iw
     set worst 0.0
     foreach iw [dict get $parameters core_iw_ua] {
+        set count [llength [dict get $parameters core_ratio]]
+        set first [expr {[lsearch -exact -real [dict get $parameters core_iw_ua] $iw] * $count}]
         foreach ratio [dict get $parameters core_ratio] value [lrange [dict get $parameters core_error] \
-                [expr {[lsearch -exact -real [dict get $parameters core_iw_ua] $iw] * [llength [dict get $parameters core_ratio]]}] end] {
+                $first [expr {$first + $count - 1}]] {
             if {$iw >= 5 && $ratio <= 1.5} {
                 set worst [expr {max($worst, abs($value))}]
             }
@@ -800,10 +861,46 @@ proc model::bench {} {
     dict set figures iout_model_ua $model
     dict set figures dc_model_ua [dict get $run dc_positive_ua]
     dict set figures agree_pct [expr {abs($model - $transistors) / $transistors * 100.0}]
+    # the shortened transistor sine's own RMS error, to set beside the rms row
+    dict set figures sine_err_pct [measure::rms_error $transistors \
+        [dict get $figures dc_positive_ua] [dict get $figures dc_negative_ua]]
+    dict set figures model_err_pct [measure::rms_error $model \
+        [dict get $run dc_positive_ua] [dict get $run dc_negative_ua]]
 
-    foreach name [concat {agree_pct iout_model_ua iout_transistors_ua dc_model_ua dc_positive_ua dc_negative_ua code offset_code} \
-            [lsort [lsearch -all -inline -not -regexp [dict keys $figures] {^(agree_pct|iout_model_ua|iout_transistors_ua|dc_model_ua|dc_positive_ua|dc_negative_ua|code|offset_code)$}]]] {
+    foreach name [concat {agree_pct sine_err_pct model_err_pct iout_model_ua iout_transistors_ua dc_model_ua dc_positive_ua dc_negative_ua code offset_code} \
+            [lsort [lsearch -all -inline -not -regexp [dict keys $figures] {^(agree_pct|sine_err_pct|model_err_pct|iout_model_ua|iout_transistors_ua|dc_model_ua|dc_positive_ua|dc_negative_ua|code|offset_code)$}]]] {
         puts [format "%s = %.6g" $name [dict get $figures $name]]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# parameter files of the model
+# ---------------------------------------------------------------------------
+
+# Copies each corner's include from the model bench runs' spec folders
+# (spec/model/CORNER/issrim_params.svh, the first folder that holds the corner)
+# to model/issrim_CORNER.svh, which make model and, for tt, the model's
+# default read. Every corner must be there.
+proc model::install {specs} {
+    variable root
+    foreach corner {tt ss_cold ff_hot} {
+        set source [file join [lindex $specs 0] model $corner issrim_params.svh]
+        foreach spec $specs {
+            if {[file exists [file join $spec model $corner issrim_params.svh]]} {
+                set source [file join $spec model $corner issrim_params.svh]
+                break
+            }
+        }
+        set text [spice::read_file $source "run the model bench at $corner first"]
+        if {![regexp {`define ISSRIM_PARAMETERS "[^"]*model bench of} $text]} {
+            error "$source is not a finished model bench fit"
+        }
+        set target [file join $root model issrim_$corner.svh]
+        regsub {// issrim_params\.svh} $text "// issrim_$corner.svh" text
+        set handle [open $target w]
+        puts -nonewline $handle $text
+        close $handle
+        puts "model/issrim_$corner.svh from $source"
     }
 }
 
@@ -811,7 +908,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         switch -- [lindex $argv 0] {
             bench   { model::bench }
-            default { error "usage: model.tcl bench" }
+            install { model::install [lrange $argv 1 end] }
+            default { error "usage: model.tcl bench | install SPEC_FOLDER..." }
         }
     } message]} {
         puts stderr "error: $message"

@@ -11,7 +11,7 @@ namespace eval model {
         rect_level_ua 0  rect_curve_ua 0
         core_clip_ua 1  core_q_fc 1  core_code 1  core_iw_code_ua 1
         core_iw_ua 0  core_ratio 0  core_error 0  core_trim 0
-        lpf_tau_us 1  lpf_rl_kohm 1  copy_clip_ua 1  bleed_na 1  t_start_us 1
+        lpf_tau_us 1  lpf_rl_kohm 1  copy_clip_ua 1  bleed_na 1  return_ratio 1  iw_q_pc 1  t_start_us 1
     }
 }
 
@@ -167,6 +167,8 @@ proc model::write_include {path parameters title} {
             ISSRIM_LPF_RL        [format %.9g [expr {[dict get $p lpf_rl_kohm] * 1e3}]] \
             ISSRIM_LPF_I_COPY    [format %.9g [expr {[dict get $p copy_clip_ua] * 1e-6}]] \
             ISSRIM_LPF_I_BLEED   [format %.9g [expr {[dict get $p bleed_na] * 1e-9}]] \
+            ISSRIM_LPF_K_RETURN  [format %.9g [dict get $p return_ratio]] \
+            ISSRIM_LPF_Q_IW      [format %.9g [expr {[dict get $p iw_q_pc] * 1e-12}]] \
             ISSRIM_T_START       [format %.9g [expr {[dict get $p t_start_us] * 1e-6}]]] {
         lappend lines [format "`define %-20s %s" $name $value]
     }
@@ -189,7 +191,7 @@ proc model::read_result {text names} {
         if {[regexp -nocase {^(error|fatal)\M} $line]} {
             error "model run failed: $line"
         }
-        if {![regexp {^([a-z_]+)\s*=\s*(\S+)$} $line -> name value]} {
+        if {![regexp {^([a-z_][a-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]} {
             continue
         }
         if {[dict exists $result $name]} {

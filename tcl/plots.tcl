@@ -3,17 +3,30 @@
 # plots.tcl   datasheet plots from a sign-off run's logs
 # ---------------------------------------------------------------------------
 
-# Reads build/signoff/issrim/spec (core_error and startup runs) and writes
-# doc/plots/core_error.png and doc/plots/startup.png with gnuplot. Plot names
-# given as arguments draw only those plots.
+# Reads the spec folder of a sign-off run, by default build/signoff/issrim/spec
+# (its core_error and startup runs), and writes doc/plots/core_error.png and
+# doc/plots/startup.png with gnuplot.
+# Usage: plots.tcl [SPEC_FOLDER] [PLOT...]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spice.tcl]
 source [file join $root tcl measure.tcl]
 set spec [file join $root build signoff issrim spec]
+if {$argc > 0 && [file isdirectory [lindex $argv 0]]} {
+    set spec [file normalize [lindex $argv 0]]
+    set argv [lrange $argv 1 end]
+    set argc [llength $argv]
+}
 set output [file join $root doc plots]
 set work [file join $root build plots]
 file mkdir $output $work
+
+# the run that a plot comes from, named in its title
+proc title {} {
+    global spec root
+    set name [string map [list "$root/" ""] $spec]
+    return "signoff run in $name, extracted core, [clock format [file mtime $spec] -format %Y-%m-%d -gmt 1]"
+}
 
 # one PNG through a gnuplot script in the work folder
 proc draw {name settings plot} {
@@ -23,6 +36,7 @@ proc draw {name settings plot} {
     puts $handle "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $output $name.png]'
 set grid
+set title '[title]'
 $settings
 plot $plot"
     close $handle

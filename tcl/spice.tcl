@@ -54,6 +54,14 @@ proc spice::close_session {sessionName} {
 # one command batch, output read up to a sentinel
 proc spice::command {sessionName commands} {
     upvar 1 $sessionName session
+    spice::send session $commands
+    return [spice::receive session]
+}
+
+# a command batch sent without waiting, so that two sessions can run side by
+# side; spice::receive reads its output
+proc spice::send {sessionName commands} {
+    upvar 1 $sessionName session
     set chan [dict get $session chan]
     foreach line [split $commands "\n"] {
         set line [string trim $line]
@@ -63,6 +71,13 @@ proc spice::command {sessionName commands} {
     }
     puts $chan "echo @@end"
     flush $chan
+    dict set session sent $commands
+}
+
+proc spice::receive {sessionName} {
+    upvar 1 $sessionName session
+    set chan [dict get $session chan]
+    set commands [dict get $session sent]
     set lines {}
     while {1} {
         if {[gets $chan line] < 0} {

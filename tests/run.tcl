@@ -8,6 +8,7 @@ set root [file dirname $here]
 source [file join $root tcl converter.tcl]
 source [file join $root tcl reports.tcl]
 source [file join $root tcl model.tcl]
+source [file join $root tcl sweeps.tcl]
 
 set passed 0
 set failed 0
@@ -607,6 +608,10 @@ check "model output, known values" {
     expect_equal [dict get $result iout_ua] 6.916114871 1e-12
     expect_equal [dict get $result dc_negative_ua] 7.039368744 1e-12
 }
+check "model output names with digits, as the rect bench prints them" {
+    set result [model::read_result "mean_0 = 3.5e-02\nrms_0 = 4.3e-02" {mean_0 rms_0}]
+    expect_equal [dict get $result mean_0] 0.035 1e-12
+}
 check "model output without the signal fails" {
     expect_error {model::read_result [read_file [file join $cases model_output_missing.log]] {iout_ua}} {no value for iout_ua}
 }
@@ -631,6 +636,37 @@ check "model reads a sine and DC of equal RMS at the loop's known point" {
     expect_equal [dict get $result dc_positive_ua] $want 0.002
     expect_equal [dict get $result dc_negative_ua] $want 0.002
     expect_equal [dict get $result iout_ua] $want 0.01
+}
+
+# make model's sweeps: the production codes from a parameter include, and a
+# file without them must fail
+check "sweeps take the trim code and the nulling offset code" {
+    set folder [file join [pwd] build tests sweeps]
+    file mkdir $folder
+    set path [file join $folder codes.svh]
+    set handle [open $path w]
+    puts $handle "`define ISSRIM_PARAMETERS \"test\"\n`define ISSRIM_CORE_CODE 18.0\n`define ISSRIM_I_OS 12.4e-9\n`define ISSRIM_OFS_STEP 5.0e-9"
+    close $handle
+    lassign [sweeps::codes [sweeps::defines $path]] code offset
+    expect_equal $code 18 0
+    expect_equal $offset -2 0
+}
+check "sweeps refuse a parameter include without the codes" {
+    set folder [file join [pwd] build tests sweeps]
+    file mkdir $folder
+    set path [file join $folder bare.svh]
+    set handle [open $path w]
+    puts $handle "`define ISSRIM_PARAMETERS \"test\"\n`define ISSRIM_I_OS 12.4e-9"
+    close $handle
+    expect_error {sweeps::defines $path} {defines no ISSRIM_CORE_CODE}
+}
+check "model parameters are not installed from a missing run" {
+    expect_error {model::install [file join [pwd] build tests no_run]} {run the model bench at tt first}
+}
+check "sweep error of a reading against DC of both polarities" {
+    lassign [sweeps::errors {iout_ua 9.9 dc_positive_ua 10.0 dc_negative_ua 10.2}] signed worse
+    expect_equal $signed [expr {(9.9 - 10.1) / 10.1 * 100.0}] 1e-9
+    expect_equal $worse [expr {0.3 / 10.2 * 100.0}] 1e-9
 }
 
 puts "$passed passed, $failed failed"

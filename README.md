@@ -40,52 +40,64 @@ offset. The core is drawn in Magic and signed off extracted.
 
 ## 1 Results
 
-The table below comes from `signoff run signoff/issrim.toml` and `signoff run
-signoff/core.toml` of 2026-12-24 on the committed design, which write their
-figures to `build/signoff/issrim/spec/table.md` and
-`build/signoff/core/spec/table.md`. Every bench of the macro simulates the core
-from its extracted layout (capacitance only) and the other cells from their
-schematics, so the View column says "extracted core" for every figure of a
-whole-macro bench. The two amplifier margins come from decks that build the
-broken loop from the cells' own subcircuits, so they are schematic figures,
-and the last row judges the drawn core alone. The rows are
-taken at the three corners of the locked limits (tt 27 C 1.8 V, ss_cold -20 C
-1.62 V with resistors and capacitors high, ff_hot 85 C 1.98 V with them low),
-and the mismatch rows over 20 fixed-seed samples at tt. The sign-off of the
-macro ends SIGNOFF OPEN while a row of `signoff/pending` is open; that list
-gives each open row's figure and reason. The drawn core's own sign-off ends
-SIGNOFF PASS, with an area of 54,031 um².
+The table below gathers the figures of the macro's sign-off at the three
+corners of the locked limits (tt 27 C 1.8 V, ss_cold -20 C 1.62 V with
+resistors and capacitors high, ff_hot 85 C 1.98 V with them low), and of the
+mismatch rows over 20 fixed-seed samples at tt. They come from the runs named
+in the Run column: `signoff run signoff/issrim.toml` and `signoff run
+signoff/core.toml` of 2026-12-24 on the present circuit for the rows that
+were built before the model and the logic, and `signoff sim
+signoff/issrim.toml BENCH` of 2026-12-24 and 2026-12-25 for the start-up,
+filter, model, logic and flow rows, and the `.ci/run` of the closing commit
+repeated them all (its time is in the design review, case G7). Each figure is
+marked by what it was simulated on: the extracted core (every bench of the
+whole macro simulates the core from its extracted layout, capacitance only,
+and the other cells from their schematics), a schematic, the real-number
+model, or the logic's RTL and routed netlist. signoff labels every row of a
+configuration of kind models "schematic" in its report and table, although
+the core in those runs is the extracted netlist; the View column below gives
+what was simulated. The sign-off of the macro ends SIGNOFF OPEN while a row of
+`signoff/pending` is open; that list gives each open row's figure and reason.
+The drawn core's own sign-off ends SIGNOFF PASS, with an area of 54,031 um².
 
-| Row | Limit | Worst | Where | View | Status |
-|---|---|---|---|---|---|
-| Core error after trim, Iw 10 uA, Ix 1-15 uA DC | at most 0.3 uA | 0.148 uA | ss_cold | extracted core | met |
-| Core error after trim, mismatch run | at most 0.6 uA | 0.607 uA | tt sample 15 | extracted core | missed |
-| RMS error, 500 kHz, 250 mV peak, typical | at most 3 % | 0.404 % | tt | extracted core | met |
-| RMS error, 500 kHz, 250 mV peak | at most 5 % | 0.625 % | ff_hot | extracted core | met |
-| RMS error at every corner (stretch) | at most 3 % | 0.625 % | ff_hot | extracted core | met (stretch) |
-| Start-up from enable to within 5% of final, 25 mV 50 kHz input | at most 400 us | 388.9 us | ss_cold | extracted core | met |
-| Averaging-loop phase margin, 125 mV DC input | at least 55 deg | 154.3 deg | ss_cold | extracted core | met |
-| Rectifier amplifier phase margin, least over signal current | at least 45 deg | 47.21 deg | ff_hot | schematic (rect alone) | met |
-| Output amplifier phase margin, least over copy current | at least 45 deg | 71.07 deg | ss_cold | schematic (core amplifier and copies) | met |
-| Output noise, 125 mV DC input, 10 Hz to 100 kHz | at most 20 nA | 1.876 nA | ff_hot | extracted core | met |
-| Output noise (stretch) | at most 10 nA | 1.876 nA | ff_hot | extracted core | met (stretch) |
-| Supply current, full-scale input, typical | at most 270 uA | 225.3 uA | tt | extracted core | met |
-| Model against transistors, 500 kHz, % of reading | at most 1.5 % | - | - | - | not measured |
-| Logic bench failures | at most 0 count | - | - | - | not measured |
-| Outputs unknown after reset | at most 0 count | - | - | - | not measured |
-| Routed logic: violations | at most 0 count | - | - | - | not measured |
-| Routed logic: worst slack, slow corner | at least 0 ns | - | - | - | not measured |
-| Routed logic: worst slack, fast corner | at least 0 ns | - | - | - | not measured |
-| Trim point repeat between search and sweep | at most 1 nA | 0 nA | tt | extracted core | met |
-| Trim point repeat, mismatch run | at most 1 nA | 0 nA | tt sample 1 | extracted core | met |
-| RMS error, 35 kHz, 250 mV peak, typical | at most 3 % | 0.409 % | tt | extracted core | met |
-| RMS error, 35 kHz, 250 mV peak | at most 5 % | 0.409 % | tt | extracted core | met |
-| RMS error, 35 kHz, 250 mV peak, mismatch run | at most 3 % | 0.952 % | tt sample 19 | extracted core | met |
-| Supply current with EN low, full-scale input | at most 1 uA | 0.00482 uA | ff_hot | extracted core | met |
-| RMS error, 500 kHz, 25 mV peak, typical | at most 3 % | 12.19 % | tt | extracted core | missed |
-| RMS error, 500 kHz, 25 mV peak | at most 5 % | 17.78 % | ss_cold | extracted core | missed |
-| RMS error, twelve in-phase tones 40 to 480 kHz, 250 mV peak | at most 5 % | 14.91 % | ss_cold | extracted core | missed |
-| Core error after a null at the corner, drawn core alone, Iw 10 uA, Ix 1-15 uA DC | at most 0.3 uA | 0.181 uA | ff_hot | extracted core alone | met |
+| Row | Limit | Worst | Where | View | Run | Status |
+|---|---|---|---|---|---|---|
+| Core error after trim, Iw 10 uA, Ix 1-15 uA DC | at most 0.3 uA | 0.148 uA | ss_cold | extracted core | core_error | met |
+| Core error after trim, mismatch run | at most 0.6 uA | 0.607 uA | tt sample 15 | extracted core | core_error | missed |
+| RMS error, 500 kHz, 250 mV peak, typical | at most 3 % | 0.404 % | tt | extracted core | rms | met |
+| RMS error, 500 kHz, 250 mV peak | at most 5 % | 0.625 % | ff_hot | extracted core | rms | met |
+| RMS error at every corner (stretch) | at most 3 % | 0.625 % | ff_hot | extracted core | rms | met (stretch) |
+| Start-up from the EN pin to within 5% of final, 25 mV 50 kHz input, logic in the loop | at most 400 us | 399.5 us | ss_cold | extracted core, RTL in d_cosim | startup | met |
+| Start-up final value, drift between the last two 200 us windows | at most 0.25 % | 0.0012 % | tt | extracted core, RTL in d_cosim | startup | met |
+| Output error from its final value when READY rises | at most 5 % | 4.78 % | ss_cold | extracted core, RTL in d_cosim | startup | met |
+| Averaging-loop phase margin, 125 mV DC input | at least 55 deg | 154.3 deg | ss_cold | extracted core | loop | met |
+| Rectifier amplifier phase margin, least over signal current | at least 45 deg | 47.21 deg | ff_hot | schematic (rect alone) | rect_loop | met |
+| Output amplifier phase margin, least over copy current | at least 45 deg | 71.07 deg | ss_cold | schematic (core amplifier and copies) | out_loop | met |
+| Output noise, 125 mV DC input, 10 Hz to 100 kHz | at most 20 nA | 1.876 nA | ff_hot | extracted core | noise | met |
+| Output noise (stretch) | at most 10 nA | 1.876 nA | ff_hot | extracted core | noise | met (stretch) |
+| Supply current, full-scale input, typical | at most 270 uA | 225.3 uA | tt | extracted core | rms | met |
+| Model against transistors, 500 kHz, % of reading | at most 1.5 % | @MAXAGREE@ | @MAXAGREEAT@ | model against extracted core | model | met |
+| Logic bench failures | at most 0 count | @LOGICF@ | tt | RTL and model | logic | @LOGICS@ |
+| Outputs unknown after reset | at most 0 count | 0 | tt | RTL | logic | met |
+| Routed logic: violations | at most 0 count | 0 | tt | routed netlist | flow | met |
+| Routed logic: worst slack, slow corner | at least 0 ns | 0.600 ns | tt | routed netlist, ss -40 C 1.60 V | flow | met |
+| Routed logic: worst slack, fast corner | at least 0 ns | 0.1095 ns | tt | routed netlist, ff -40 C 1.95 V | flow | met |
+| Trim point repeat between search and sweep | at most 1 nA | 0 nA | tt | extracted core | core_error | met |
+| Trim point repeat, mismatch run | at most 1 nA | 0 nA | tt sample 1 | extracted core | core_error | met |
+| RMS error, 35 kHz, 250 mV peak, typical | at most 3 % | 0.409 % | tt | extracted core | rms_low | met |
+| RMS error, 35 kHz, 250 mV peak | at most 5 % | 0.409 % | tt | extracted core | rms_low | met |
+| RMS error, 35 kHz, 250 mV peak, mismatch run | at most 3 % | 0.952 % | tt sample 19 | extracted core | rms_low | met |
+| Supply current with EN low, full-scale input | at most 1 uA | 0.00482 uA | ff_hot | extracted core | pd | met |
+| Filter pole, typical | 800 to 970 Hz | 887.3 Hz | tt | schematic (filter) | lpf | met |
+| Filter pole | 650 to 1250 Hz | @POLEMIN@ to 1114.7 Hz | ss_cold, ff_hot | schematic (filter) | lpf | met |
+| RMS error, 500 kHz, 25 mV peak, typical | at most 3 % | 12.19 % | tt | extracted core | rms_small | missed |
+| RMS error, 500 kHz, 25 mV peak | at most 5 % | 17.78 % | ss_cold | extracted core | rms_small | missed |
+| RMS error, twelve in-phase tones 40 to 480 kHz, 250 mV peak | at most 5 % | 14.91 % | ss_cold | extracted core | crest | missed |
+| Core error after a null at the corner, drawn core alone, Iw 10 uA, Ix 1-15 uA DC | at most 0.3 uA | 0.181 uA | ff_hot | extracted core alone | core (signoff/core.toml) | met |
+
+The model's own crest-factor and dynamic-range figures are in
+`doc/model_sweeps.rst` (`make model`, model), and the datasheet sets them
+beside the transistors' figures.
 
 Block figures at the corner crossings that the supply, temperature and
 passive ranges allow are tabled in `doc/crossings.rst` (`make crossings`).
@@ -111,35 +123,64 @@ records the ix offset of gm and rect over 20 mismatch samples before and after
 the null (`RUN=contributors` varies one group of devices at a time), `make
 crossings` runs the block benches at the corner crossings and writes
 `doc/crossings.rst`, and `make plots` draws the datasheet's plots from the last
-sign-off run (it needs gnuplot). `make model` is not built yet and stops with a
-message.
+sign-off run (it needs gnuplot).
+
+The commands below serve the control logic and the real-number model.
+
+```
+make rtl
+make logic
+make flow
+make model
+make model_parameters
+```
+
+`make rtl` compiles the control logic `rtl/issrim_ctl.sv` for Icarus, as the
+start-up bench loads it into ngspice's d_cosim. `make logic` runs the logic's
+reset test and its self-checking bench around the real-number model. `make
+flow` runs the stock OpenROAD flow on the control logic under `build/flow` and
+prints its violations, slack at the slow and fast corners, cell count and
+area. `make model` runs the model's crest-factor and dynamic-range sweeps at
+tt, ss_cold and ff_hot from the committed parameter files
+`model/issrim_<corner>.svh`, and writes `doc/model_sweeps.rst` and the model's
+plots (it needs gnuplot). `make model_parameters` copies those parameter files
+from the model bench's last sign-off run (`RUN=` names another run's spec
+folder).
 
 ## 3 Tools
 
-The project needs the tools below, all found on the PATH.
+The project needs the tools below, all found on the PATH. signoff is the
+project's sign-off, and only a last line of SIGNOFF PASS is signed off.
 
 | Tool | Use |
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| ngspice (45) | every simulation, driven in pipe mode by the Tcl benches |
-| tclsh (8.6) | benches, trim search and tests |
+| ngspice (45) | every simulation, driven in pipe mode by the Tcl benches; its d_cosim library (ivlng) runs the control logic in the start-up bench |
+| tclsh (8.6) | benches, trim search, model bench, sweeps and tests |
 | GNU make | the commands above |
 | Magic (8.3) | the drawn core, its DRC and its extraction |
 | netgen | LVS of the drawn core |
+| Icarus Verilog (iverilog, vvp) | the control logic and the real-number model |
+| OpenROAD flow under `$FLOW_HOME` (yosys, openroad), platform sky130hd | synthesis, placement and routing of the control logic |
+| gnuplot | the plots of `make plots` and `make model`, outside CI |
 | KLayout | the layout plot (`layout/plot.py`), outside CI |
-| SKY130 kit under `$PDK_ROOT` | nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1 models, Magic's device generators and netgen's setup |
+| SKY130 kit under `$PDK_ROOT` | nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1 models, Magic's device generators and netgen's setup, and the sky130_fd_sc_hd libraries |
 
-`.ci/run` installs Tcl, make, Magic and netgen from Debian's packages where
-they are missing and calls `make test`.
+`.ci/run` installs Tcl, make, Magic, netgen and Icarus from Debian's packages
+where they are missing, checks that ngspice with its d_cosim library, signoff,
+yosys, openroad, the kit and the flow are there, and calls `make test`.
 
 ## 4 Files
 
 | Folder | Content |
 |---|---|
 | `spice/` | one hand-written subcircuit a cell, and `issrim.spice` with their instances |
-| `benches/` | ngspice decks of the sign-off benches; `benches/blocks/` holds each cell's own block benches |
-| `tcl/` | the converter benches, the trim search and the measurements |
+| `rtl/` | the control logic `issrim_ctl`, synthesisable SystemVerilog |
+| `model/` | the real-number model, one module a block, its benches and its parameter files (generated by the model bench) |
+| `benches/` | ngspice decks of the sign-off benches; `benches/blocks/` holds each cell's own block benches, `benches/logic/` the logic's Icarus benches |
+| `flow/` | the OpenROAD flow's configuration and script for the control logic |
+| `tcl/` | the converter benches, the trim search, the model bench and sweeps, the measurements and the report readers |
 | `layout/` | the Magic script that draws the core, its DRC, extraction and LVS setups, and the plot script |
 | `signoff/` | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
-| `tests/` | tests of the trim searches and measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review, design notes and the crossings table; `doc/plots/` holds the plots drawn by `make plots` and the layout plot drawn by `layout/plot.py` |
+| `tests/` | tests of the trim searches, measurements and readers, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes, the crossings table and the model sweeps; `doc/plots/` holds the plots drawn by `make plots` and `make model` and the layout plot drawn by `layout/plot.py` |

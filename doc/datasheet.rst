@@ -333,16 +333,16 @@ gives the status of the row in those runs.
      - missed
    * - Filter pole (Hz)
      - 887.3
-     - @SS_POLE@
+     - 724.7
      - 1114.7
      - 461 to 1245
      - met
    * - Model against transistors, 500 kHz sine, 250 mV peak (% of reading)
-     - 0.09
-     - @SS_AGREE@
-     - 0.47
+     - 1.13
+     - 0.92
+     - 1.16
      - 1.5
-     - @SS_STATUS@
+     - met
 
 The two amplifier margins come from decks that build the broken loop from the
 cells' own subcircuits, so they are schematic figures. The averaging loop's
@@ -454,8 +454,11 @@ startup``, extracted core).
      - 4.78
      - 0.63
 
-The output rises from zero while Iw is still near the bleed level and settles
-from below. At ss_cold only 0.5 us separates the start-up from READY, and the
+At this input the output jumps within a few microseconds to about twice its
+final value, while Iw is still near the bleed level, and settles from above as
+the Iw mirror's gates charge. A full-scale input (250 mV peak at 50 kHz,
+outside the sign-off, tt) rises from below and stays within 5% from about
+190 us. At ss_cold only 0.5 us separates the start-up from READY, and the
 output is 4.78% from its final value when READY rises (section 4.6).
 
 4.3 Untrimmed gain
@@ -537,13 +540,119 @@ minutes. ``make model_parameters`` copies the three corners' parameters to
 at tt, the logic bench take them. The parameters at each corner are given in
 the table below (model bench runs of 2026-12-25).
 
-@PARAMS@
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gm at the pins (uA/V)
+     - 39.10
+     - 37.01
+     - 41.68
+   * - Compression k (1/V²)
+     - 0.0139
+     - 0.0131
+     - 0.0279
+   * - ix offset before the null (nA)
+     - 1.07
+     - -0.57
+     - 3.01
+   * - Offset DAC step (nA)
+     - 18.76
+     - 17.90
+     - 19.18
+   * - Rect dead-zone charge Q_DZ (fC)
+     - 31.9
+     - 76.3
+     - 0.0
+   * - Rect mirror charge Q_MIRROR (fC)
+     - 44.1
+     - 49.6
+     - 28.5
+   * - Core clipping current (uA)
+     - 105.9
+     - 92.8
+     - 110.5
+   * - Copies' own limit (uA)
+     - 51.7
+     - 32.1
+     - 77.1
+   * - Filter time constant (us), pole (Hz)
+     - 179.4, 887.3
+     - 219.6, 724.7
+     - 142.8, 1114.7
+   * - RL (kOhm)
+     - 13.37
+     - 14.79
+     - 11.87
+   * - Bleed (nA)
+     - 31.9
+     - 32.1
+     - 31.7
+   * - Return ratio K
+     - 0.985
+     - 0.988
+     - 0.985
+   * - Iw mirror gate charge Q_IW (pC)
+     - 4.66
+     - 4.63
+     - 2.55
+   * - Start delay (us)
+     - 0
+     - 0
+     - 0
+   * - Trim and offset codes
+     - 20, 0
+     - 20, 0
+     - 20, 0
 
 The table below gives the agreement at each corner. The transistor sine's own
 RMS error is set beside the rms row of the sign-off, which it must repeat
 within 0.2%.
 
-@AGREE@
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - IOUT, transistors, 500 kHz sine (uA)
+     - 7.046
+     - 6.660
+     - 7.506
+   * - IOUT, model, same sine (uA)
+     - 7.125
+     - 6.721
+     - 7.592
+   * - Model against transistors (% of reading), limit 1.5
+     - 1.13
+     - 0.92
+     - 1.16
+   * - DC reading at 176.8 mV, transistors and model (uA)
+     - 7.074, 7.075
+     - 6.687, 6.686
+     - 7.550, 7.553
+   * - RMS error of the bench's transistor sine (%)
+     - 0.41
+     - 0.41
+     - 0.63
+   * - RMS error of the rms row (%)
+     - 0.40
+     - 0.45
+     - 0.63
+   * - RMS error of the model's sine (%)
+     - 0.74
+     - 0.53
+     - 0.60
+
+The shortened transistor sine repeats the rms row within 0.04% at every
+corner. The model reads the sine above its DC reading, the transistors below,
+which sets most of the agreement figure (design notes 8.8).
 
 The model is set beside the transistors' own small-signal, crest-factor and
 start-up figures in the table below. The model's 25 mV and twelve-tone
@@ -551,9 +660,60 @@ figures come from ``make model`` (``doc/model_sweeps.rst``, the Issrim model
 sweeps), the transistors' from the rms_small and crest rows of the sign-off
 and the startup runs of section 4.2.
 
-@BESIDE@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
 
-@DIFFER@
+   * - Figure
+     - tt, transistors
+     - tt, model
+     - ss_cold, transistors
+     - ss_cold, model
+     - ff_hot, transistors
+     - ff_hot, model
+   * - 25 mV peak, 500 kHz, error (%)
+     - -12.2
+     - +18.8
+     - -17.8
+     - +16.5
+     - -7.2
+     - +16.0
+   * - Twelve in-phase tones, 40 to 480 kHz, 250 mV peak, error (%)
+     - +12.5
+     - +21.4
+     - +14.9
+     - +23.5
+     - +7.4
+     - +15.4
+   * - Start-up from EN, 25 mV 50 kHz (us)
+     - 338.6
+     - 341.8
+     - 399.5
+     - 401.6
+     - 239.1
+     - 236.8
+   * - Start-up from EN, 250 mV 50 kHz (us)
+     - 190, outside the sign-off
+     - 148.5
+     - not run
+     - 198.3
+     - not run
+     - 149.0
+
+The model differs from the transistors by more than 1.5% of reading in two
+of these rows, at every corner. At 25 mV it reads 16 to 19% high where the
+transistors read 7 to 18% low, because its TEST-mode core table rises to
+several times the square law below Iw = 1 uA from Ix/Iw = 1.5 up (design
+notes 8.3), which the closed loop on transistors does not reach. With twelve
+tones it reads 8 to 9% higher than the transistors for the same reason at
+Iw near 2 uA. The model therefore shows the sign of the crest-factor error
+but overstates it, and it does not show the small-signal loss; its
+start-up agrees within 3.2 us, because its Iw mirror charge is fitted there,
+and its full-scale start of 149 us at tt lies near the 190 us that the
+transistors take. The model's 2.5 mV points at ss_cold and ff_hot sit in the
+core's high state at DC and with the signal alike, so their small errors mean
+nothing. Of the sweeps' 116 points, 65 lie beyond 3% at tt or 5% at a corner;
+the Issrim model sweeps list every one.
 
 .. figure:: plots/model_crest.png
 
@@ -646,7 +806,11 @@ its figures (``signoff sim signoff/issrim.toml flow``, 2026-12-25).
 
 Both worst slacks are on hold. The logic's own bench (``signoff sim
 signoff/issrim.toml logic``) runs its reset test and the self-checking bench
-around the model at its typical parameters: @LOGIC@
+around the model at its typical parameters: it makes 91,065 checks with no failure, and after reset no output bit is
+unknown. The largest error of the model's output from its final value while
+READY is high is 0.23% at full scale from reset and 2.20% at 25 mV after a
+TEST exit or a new gain code (``make logic``, model at the tt parameters of
+the model bench).
 
 6 Layout and area
 =================

@@ -482,3 +482,16 @@ core simulated from its extracted layout.
     The reader of the model's output took names of letters and underscores
     only, so mean_0 to rms_5 of the rect bench were never read and the fit
     stopped. Names may now hold digits, with a test.
+
+8.8 The core table was taken at code 0
+    An operating point takes each source's DC value, not its value at time
+    zero, so the Iw grid, whose trim pins were held by piecewise-linear
+    sources with a DC value of 0, was measured at code 0 while labelled with
+    the trim code. The fitted return ratio absorbed the offset (0.940 at tt)
+    and the sine agreed within 0.09%. With the code set by alter, as in the
+    code table, the Iw = 10 uA row reads within 0.6% of the square law up to
+    Ix/Iw = 1.5, the return ratio is 0.985 and the agreement is 1.13% at tt
+    and 1.16% at ff_hot: the model's sine reads 0.74% above its DC at tt,
+    the transistors' 0.41% below (0.92% at ss_cold). In TEST mode the core
+    reads 14%, 6% and 10% high at Ix/Iw = 0.5, 1 and 1.5 at Iw = 5 uA, against
+    3%, 0.6% and -0.2% at Iw = 10 uA, and the sine sweeps across that.

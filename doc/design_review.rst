@@ -296,14 +296,14 @@ below were each run on the design as it now stands.
      - startup, startup_final_drift and startup_ready_error at every corner
        (extracted core): 399.5 us at ss_cold, drift at most 0.0012%, error at
        READY 4.78% at ss_cold. Met, with 0.5 us of margin (design notes 8.4).
-       logic_bench with the model: @W1LOGIC@
+       logic_bench with the model: no failure in 91,065 checks, full scale within 0.23% and 25 mV within 2.20% of the final value wherever READY is high. Met.
    * - W2
      - Leaving TEST restarted READY with no off time, so the next reading
        started from the trim point's charge on vf.
      - serious
      - A fall of TEST is a disable: EN falls, the off timer runs and READY
        counts after EN rises again.
-     - logic_bench, a TEST exit followed by a 25 mV input: @W2LOGIC@
+     - logic_bench, a TEST exit followed by a 25 mV input: within 2.20% of the final value wherever READY is high after the exit; the off time is checked to the cycle. Met.
    * - W3
      - The start-up was timed from EN_REQ while reset starts the off timer.
      - medium
@@ -318,7 +318,7 @@ below were each run on the design as it now stands.
        The core carries no time constant of its own: a lag in the core moved
        the 500 kHz reading by several percent, so the slow part of the loop
        is placed in the Iw mirror instead (design notes 8.6).
-     - model_agreement at every corner: @W4AGREE@. Beside rms_small and crest
+     - model_agreement at every corner: 1.13% at tt, 0.92% at ss_cold, 1.16% at ff_hot, against 1.5%. Met. Beside rms_small and crest
        the model differs by more than 1.5% of reading (datasheet section
        4.5). Open as a finding, not as a row.
    * - W5

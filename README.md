@@ -76,8 +76,8 @@ The drawn core's own sign-off ends SIGNOFF PASS, with an area of 54,031 um².
 | Output noise, 125 mV DC input, 10 Hz to 100 kHz | at most 20 nA | 1.876 nA | ff_hot | extracted core | noise | met |
 | Output noise (stretch) | at most 10 nA | 1.876 nA | ff_hot | extracted core | noise | met (stretch) |
 | Supply current, full-scale input, typical | at most 270 uA | 225.3 uA | tt | extracted core | rms | met |
-| Model against transistors, 500 kHz, % of reading | at most 1.5 % | @MAXAGREE@ | @MAXAGREEAT@ | model against extracted core | model | met |
-| Logic bench failures | at most 0 count | @LOGICF@ | tt | RTL and model | logic | @LOGICS@ |
+| Model against transistors, 500 kHz, % of reading | at most 1.5 % | 1.155 % | ff_hot | model against extracted core | model | met |
+| Logic bench failures | at most 0 count | 0 | tt | RTL and model | logic | met |
 | Outputs unknown after reset | at most 0 count | 0 | tt | RTL | logic | met |
 | Routed logic: violations | at most 0 count | 0 | tt | routed netlist | flow | met |
 | Routed logic: worst slack, slow corner | at least 0 ns | 0.600 ns | tt | routed netlist, ss -40 C 1.60 V | flow | met |
@@ -89,7 +89,7 @@ The drawn core's own sign-off ends SIGNOFF PASS, with an area of 54,031 um².
 | RMS error, 35 kHz, 250 mV peak, mismatch run | at most 3 % | 0.952 % | tt sample 19 | extracted core | rms_low | met |
 | Supply current with EN low, full-scale input | at most 1 uA | 0.00482 uA | ff_hot | extracted core | pd | met |
 | Filter pole, typical | 800 to 970 Hz | 887.3 Hz | tt | schematic (filter) | lpf | met |
-| Filter pole | 650 to 1250 Hz | @POLEMIN@ to 1114.7 Hz | ss_cold, ff_hot | schematic (filter) | lpf | met |
+| Filter pole | 650 to 1250 Hz | 724.7 to 1114.7 Hz | ss_cold, ff_hot | schematic (filter) | lpf | met |
 | RMS error, 500 kHz, 25 mV peak, typical | at most 3 % | 12.19 % | tt | extracted core | rms_small | missed |
 | RMS error, 500 kHz, 25 mV peak | at most 5 % | 17.78 % | ss_cold | extracted core | rms_small | missed |
 | RMS error, twelve in-phase tones 40 to 480 kHz, 250 mV peak | at most 5 % | 14.91 % | ss_cold | extracted core | crest | missed |

@@ -40,6 +40,13 @@ is drawn in Magic from the kit's device generators and signed off extracted.
 The biases, the TEST steering, the front end, the filter and the two DACs stay
 schematic.
 
+The control logic ``issrim_ctl`` (section 3.4) enables the macro, holds it off
+long enough for the filter to discharge, raises READY a fixed count after
+enable and holds the trim codes; it is built with the kit's stock OpenROAD
+flow (section 5). A real-number SystemVerilog model of the macro, with
+parameters measured on the transistors at each corner, serves the logic's
+bench and the crest-factor and dynamic-range sweeps (section 4.5).
+
 2 Pins
 ======
 

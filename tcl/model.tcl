@@ -308,7 +308,6 @@ proc model::rect {folder header netlist vdd} {
     return $result
 }
 
-
 # core error table, every trim code at 10 uA, and the clipping current
 # Each point is an operating point in TEST mode. A transient staircase was tried
 # first: below Iw = 2 uA the TEST-mode loop, fed by ideal current sources,

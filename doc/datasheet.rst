@@ -122,6 +122,10 @@ copy gates are pulled to VDD, so the output restarts from zero current on the
 next enable. No switch touches vf. The chip's reference must be gated with EN
 for the power-down current of section 4 to hold.
 
+The wake-up is defined by the control logic of section 3.4: EN stays low for
+16,000 cycles (1 ms at 16 MHz) after every fall of EN and after reset, so that
+vf has returned to VDD, and READY rises 6,400 cycles (400 us) after EN rises.
+
 3.3 Trim
 --------
 
@@ -342,7 +346,7 @@ gives the status of the row in those runs.
      - 887.3
      - 724.7
      - 1114.7
-     - 461 to 1245
+     - 800 to 970 at tt, 650 to 1250
      - met
    * - Model against transistors, 500 kHz sine, 250 mV peak (% of reading)
      - 1.13

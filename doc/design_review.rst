@@ -138,9 +138,11 @@ schematic in the shortest form that shows it, and each held.
    * - S4
      - After a 10 us EN-low pulse vf is still charged, so READY rises at 400 us
        with the output about 60% high after a large-to-small input step.
-     - Not run: the control logic is not built.
-     - Not built yet. The rule (EN held low at least 1 ms after every disable)
-       and its test stand in the logic item of signoff/pending.
+     - logic_bench, a short EN_REQ low pulse followed by a step from full
+       scale to 25 mV: the off timer holds EN low for 16,000 cycles, and the
+       model's output stays within 1.21% of its final value wherever READY is
+       high (model at the tt parameters).
+     - Met: EN is held low 1 ms after every disable and after reset.
 
 3 Findings on the first whole circuit
 =====================================

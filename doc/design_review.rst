@@ -395,4 +395,6 @@ below were each answered as follows.
      - The model bench's transistor sine is read from three 40 us windows;
        its core table is operating points in two sessions side by side; the
        start-up runs 2.5 ms with event-driven clock edges.
-     - CI on a clean clone: @G7CI@.
+     - .ci/run on a clean clone of the tree before this row was written:
+       green in 22.6 minutes (1,355 s) on 8 cores, with signoff/issrim.toml
+       spec taking 1,099 s. Met.

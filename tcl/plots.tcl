@@ -11,6 +11,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl spice.tcl]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl gnuplot.tcl]
 set spec [file join $root build signoff issrim spec]
 if {$argc > 0 && [file isdirectory [lindex $argv 0]]} {
     set spec [file normalize [lindex $argv 0]]
@@ -28,19 +29,10 @@ proc title {} {
     return "signoff run in $name, extracted core, [clock format [file mtime $spec] -format %Y-%m-%d -gmt 1]"
 }
 
-# one PNG through a gnuplot script in the work folder
+# one PNG in doc/plots, titled with the run it comes from
 proc draw {name settings plot} {
     global work output
-    set script [file join $work $name.gp]
-    set handle [open $script w]
-    puts $handle "set terminal pngcairo size 640,400 font ',10' noenhanced
-set output '[file join $output $name.png]'
-set grid
-set title '[title]'
-$settings
-plot $plot"
-    close $handle
-    exec gnuplot $script
+    gnuplot::png $work $output $name "set title '[title]'\n$settings" $plot
 }
 
 # core error after trim against Ix, one curve a corner

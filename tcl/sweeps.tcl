@@ -13,6 +13,7 @@
 set sweeps_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $sweeps_root tcl measure.tcl]
 source [file join $sweeps_root tcl model_io.tcl]
+source [file join $sweeps_root tcl gnuplot.tcl]
 
 namespace eval sweeps {
     variable root $::sweeps_root
@@ -302,21 +303,11 @@ proc sweeps::write_table {path titles crest_rows range_rows} {
     close $handle
 }
 
-# one PNG through a gnuplot script in the work folder
+# one PNG in doc/plots
 proc sweeps::draw {name settings plot} {
     variable root
     variable work
-    set script [file join $work $name.gp]
-    set handle [open $script w]
-    puts $handle "set terminal pngcairo size 640,400 font ',10' noenhanced
-set output '[file join $root doc plots $name.png]'
-set grid
-$settings
-plot $plot"
-    close $handle
-    if {[catch {exec gnuplot $script 2>@1} message]} {
-        error "gnuplot failed on $name: $message"
-    }
+    gnuplot::png $work [file join $root doc plots] $name $settings $plot
 }
 
 proc sweeps::plots {titles} {

@@ -723,8 +723,9 @@ start-up agrees within 3.2 us, because its Iw mirror charge is fitted there,
 and its full-scale start of 149 us at tt lies near the 190 us that the
 transistors take. The model's 2.5 mV points at ss_cold and ff_hot sit in the
 core's high state at DC and with the signal alike, so their small errors mean
-nothing. Of the sweeps' 116 points, 65 lie beyond 3% at tt or 5% at a corner;
-the Issrim model sweeps list every one.
+nothing. Of the sweeps' 114 points (51 crest-factor, 63 dynamic-range), 65
+lie beyond 3% at tt or 5% at a corner (``make model``, model); the Issrim
+model sweeps list every one.
 
 .. figure:: plots/model_crest.png
 

@@ -230,18 +230,8 @@ proc model::front {folder header netlist vdd} {
 proc model::lpf_pole {folder header netlist vdd} {
     variable root
     file mkdir $folder
-    set lines [split [spice::read_file [file join $root benches blocks lpf_ac.sp]] "\n"]
-    set body {}
-    foreach line [lrange $lines 1 end] {
-        if {![regexp -nocase {^\s*\.include} $line]} {
-            lappend body $line
-        }
-    }
-    set deck [file join $folder lpf_ac.sp]
-    set handle [open $deck w]
-    puts $handle [join [concat [list [lindex $lines 0] \
-        ".include [file normalize $header]" ".include [file normalize $netlist]"] $body] "\n"]
-    close $handle
+    spice::bench_deck [file join $root benches blocks lpf_ac.sp] [file join $folder lpf_ac.sp] \
+        [list $header $netlist]
     set here [pwd]
     cd $folder
     try {

@@ -132,6 +132,25 @@ proc spice::write_cells {path root cells} {
     return $path
 }
 
+# a committed bench deck with its own includes swapped for the run's (the
+# corner's models, the cells and any level above them); the title line stays
+proc spice::bench_deck {source target includes} {
+    set lines [split [spice::read_file $source] "\n"]
+    set deck [list [lindex $lines 0]]
+    foreach path $includes {
+        lappend deck ".include [file normalize $path]"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {![regexp -nocase {^\s*\.include} $line]} {
+            lappend deck $line
+        }
+    }
+    set handle [open $target w]
+    puts $handle [join $deck "\n"]
+    close $handle
+    return $target
+}
+
 # value of "name = number" in ngspice output
 proc spice::value {text name} {
     set pattern "(?n)^\\s*[regsub -all {[][().\\*+?^$|]} $name {\\\0}]\\s*=\\s*(\\S+)"

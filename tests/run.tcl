@@ -9,6 +9,7 @@ source [file join $root tcl converter.tcl]
 source [file join $root tcl reports.tcl]
 source [file join $root tcl model.tcl]
 source [file join $root tcl sweeps.tcl]
+source [file join $root tcl copy_loop.tcl]
 
 set passed 0
 set failed 0
@@ -667,6 +668,87 @@ check "sweep error of a reading against DC of both polarities" {
     lassign [sweeps::errors {iout_ua 9.9 dc_positive_ua 10.0 dc_negative_ua 10.2}] signed worse
     expect_equal $signed [expr {(9.9 - 10.1) / 10.1 * 100.0}] 1e-9
     expect_equal $worse [expr {0.3 / 10.2 * 100.0}] 1e-9
+}
+
+# ---------------------------------------------------------------------------
+# copy loop break
+# ---------------------------------------------------------------------------
+
+# the lines of subcircuit core, words joined by single spaces
+proc core_lines {text} {
+    set lines {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "core"}]
+        }
+        if {$inside} {
+            lappend lines [join $words " "]
+        }
+    }
+    return $lines
+}
+
+check "copy loop broken at the follower's gate alone" {
+    set lines [core_lines [copy_loop::break_loop [read_file [file join $cases copy_loop_core.spice]]]]
+    set at [lsearch -exact $lines "xfol VDD pr_probe pg pg sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5"]
+    if {$at < 0} {
+        error "follower not moved to its own gate: $lines"
+    }
+    if {[lrange $lines $at+1 $at+2] ne {{vcopy pr_probe pr dc 0 ac 1} {icopy 0 pr_probe dc 0 ac 0}}} {
+        error "probe missing after the follower: [lrange $lines $at+1 $at+2]"
+    }
+    foreach kept {{xqr pr vs sr sr sky130_fd_pr__nfet_01v8_lvt w=8 l=4}
+                  {xcz cz pr sky130_fd_pr__cap_mim_m3_1 w=10 l=10}
+                  {xprc pr pc mr VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5}} {
+        if {$kept ni $lines} {
+            error "changed: $kept"
+        }
+    }
+}
+check "copy loop break leaves another cell's gate on pr" {
+    set text [copy_loop::break_loop [read_file [file join $cases copy_loop_core.spice]]]
+    if {![regexp -line {^xpa\s+g\s+pr\s} $text]} {
+        error "core_amp's device was changed"
+    }
+}
+check "copy loop broken in the extracted netlist" {
+    set lines [core_lines [copy_loop::break_loop [read_file [file join $cases copy_loop_extracted.spice]]]]
+    if {[lsearch -glob $lines "X240 pg pr_probe VDD pg *"] < 0} {
+        error "extracted follower not moved: $lines"
+    }
+    if {[lsearch -exact $lines "C0 pr VSS 0.1f"] < 0} {
+        error "the wire capacitance left pr"
+    }
+}
+check "copy loop break fails with two gates on pr" {
+    set text [read_file [file join $cases copy_loop_core.spice]]
+    regsub {xfos   pg    ibcp} $text {xfos   pg    pr  } text
+    expect_error {copy_loop::break_loop $text} {2 transistors}
+}
+check "copy loop break fails with no gate on pr" {
+    set text [read_file [file join $cases copy_loop_core.spice]]
+    regsub {xfol   VDD   pr } $text {xfol   VDD   pq } text
+    expect_error {copy_loop::break_loop $text} {0 transistors}
+}
+check "copy loop break fails without the core" {
+    expect_error {copy_loop::break_loop [read_file [file join $cases string_dac.sp]]} {no subcircuit core}
+}
+check "copy loop bench deck takes the run's includes" {
+    set folder [file join [pwd] build tests copy_loop]
+    file mkdir $folder
+    set deck [spice::bench_deck [file join $root benches copy_loop.sp] [file join $folder copy_loop.sp] {/a/header.spice b.spice}]
+    set lines [split [read_file $deck] "\n"]
+    if {![string match "Iout/2 copy loop*" [lindex $lines 0]]} {
+        error "title line lost: [lindex $lines 0]"
+    }
+    if {[lrange $lines 1 2] ne [list ".include /a/header.spice" ".include [file normalize b.spice]"]} {
+        error "includes: [lrange $lines 1 2]"
+    }
+    if {[lsearch -regexp $lines {issrim\.spice}] >= 0} {
+        error "the deck's own include stayed"
+    }
 }
 
 puts "$passed passed, $failed failed"

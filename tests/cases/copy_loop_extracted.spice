@@ -1,0 +1,6 @@
+* copy loop break: the follower as Magic extracts it, drain and source swapped
+.subckt core VDD VSS EN pr pg
+X23 VSS ibcp pg VSS sky130_fd_pr__nfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=2
+X240 pg pr VDD pg sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.5
+C0 pr VSS 0.1f
+.ends

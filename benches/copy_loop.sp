@@ -1,4 +1,4 @@
-Iout/2 copy loop gain at three DC inputs and in TEST, Tian's method at the follower's gate
+Iout/2 copy loop gain at five DC inputs and in TEST, Tian's method at the follower's gate
 * ---------------------------------------------------------------------------
 * copy_loop.sp   Iout/2 copy loop stability
 * ---------------------------------------------------------------------------
@@ -31,20 +31,20 @@ xdut VDD 0 INP INN IOUT IBIAS EN TEST IXT IWT TRIM4 TRIM TRIM4 TRIM TRIM TRIM TR
 * the core's netlist: the follower xfol gets a gate node of its own, vcopy
 * joins that gate to pr and icopy feeds the gate.
 *
-* Cases: 12.5, 125 and 250 mV DC, then TEST with Iw 10 uA at Ix 15 uA (the
-* trim point) and at Ix 22 uA, where the core output nears its clip and the
-* copy carries the most current it can reach.
+* Cases: 12.5 to 250 mV DC, then TEST with Iw 10 uA at Ix 15 uA (the trim
+* point) and at Ix 22 uA, where the core output nears its clip and the copy
+* carries the most current it can reach.
 .control
 set num_threads=1
 op
 set base = $curplot
 let supply = v(VDD)
-compose case_dc   values 0.0125 0.125 0.25 0     0
-compose case_test values 0      0     0    1     1
-compose case_ix   values 0      0     0    15e-6 22e-6
+compose case_dc   values 0.0125 0.025 0.05 0.125 0.25 0     0
+compose case_test values 0      0     0    0     0    1     1
+compose case_ix   values 0      0     0    0     0    15e-6 22e-6
 let k = 0
 set pm_min = 360
-foreach case dc12 dc125 dc250 test15 test22
+foreach case dc12 dc25 dc50 dc125 dc250 test15 test22
   setplot $base
   let inp_level = 0.5 + case_dc[k]/2
   let inn_level = 0.5 - case_dc[k]/2

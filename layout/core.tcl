@@ -81,6 +81,8 @@ set devices {
     xcoc   pfet   IOUT   VSS    ko     VDD    400     0.5     25   output
     xcrc   pfet   ret    VSS    kr     VDD    400     0.5     25   output
     xcrm   pfet   kr     g      vsr    vsr    400     0.25    25   output
+    xccm   mim    cm     -      pg     -      25      25      1    output
+    xrcm   rhigh  pr     -      cm     VSS    1.41    24.8    1    output
 }
 
 # unit arrays in common centroid, with a dummy unit at each end

@@ -105,6 +105,15 @@ xprc   pr    pc    mr    VDD   sky130_fd_pr__pfet_01v8     w=40    l=0.5  ad=11.
 xpoa   mo    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=119.9  l=1.41  ad=34.77  as=34.77  pd=240.4  ps=240.4 nf=10 $ mirror unit and 6.0 percent, in ten fingers as the unit
 xpoc   b3    pc    mo    VDD   sky130_fd_pr__pfet_01v8     w=42.4  l=0.5  ad=12.3   as=12.3   pd=85.38  ps=85.38 nf=4 $ xprc scaled as the copy, for equal VSD on the mirror pair
 
+* copy loop compensation
+* pr is the loop's one high-impedance node, and the follower's pole at pg
+* (330 um2 of copy gate on 20 uA) lies below the loop's crossing from mid
+* scale up. The network takes pr's signal past the follower above its zero.
+* pr and pg move together, so it carries no signal charge and the copy keeps
+* its speed near zero output, which a capacitor from pr to VDD did not.
+xrcm   pr    cm    VSS   sky130_fd_pr__res_high_po         w=1.41  l=24.8       $ 6 kOhm, zero near 21 MHz with xccm
+xccm   cm    pg    sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF; 1 pF with 5 kOhm lost the margin near 50 mV DC at ss_cold
+
 * Iw diode and sinks
 xnwc   iw    nc    nw    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ cascode, equal VDS on the mains
 xnwa   nw    iw    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=10     l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58     $ mirror unit, small so that the start from the bleed stays fast

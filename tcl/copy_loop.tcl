@@ -11,8 +11,9 @@ namespace eval copy_loop {
     variable cell core
     variable net pr
     variable gate pr_probe
-    variable figures {pm_dc12_deg pm_dc125_deg pm_dc250_deg pm_test15_deg pm_test22_deg
-        f0db_dc12_mhz f0db_dc125_mhz f0db_dc250_mhz f0db_test15_mhz f0db_test22_mhz pm_min_deg}
+    variable figures {pm_dc12_deg pm_dc25_deg pm_dc50_deg pm_dc125_deg pm_dc250_deg pm_test15_deg
+        pm_test22_deg f0db_dc12_mhz f0db_dc25_mhz f0db_dc50_mhz f0db_dc125_mhz f0db_dc250_mhz
+        f0db_test15_mhz f0db_test22_mhz pm_min_deg}
 }
 
 # The core has one transistor with its gate on pr, the follower xfol, in the

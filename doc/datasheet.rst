@@ -25,6 +25,12 @@ Iw, so the loop settles where Iw = rms(Ix). The other leaves at IOUT. Because
 the filter acts on a voltage that is linear in Iout, a sine and a DC input of
 equal RMS give the same output.
 
+A half-size replica of the output device carries Iout/2, and a pfet mirror
+driven through a follower returns that current to the loop. This local loop
+is compensated by a series RC from the replica's drain to the copy gates,
+past the follower, so that it stays stable from a 12.5 mV input to the core's
+clip while the copy keeps up with the 1 MHz content of a 500 kHz input.
+
 Moderate inversion and short-channel effects bend the loop away from square
 law. Fixed corrections take out most of the error at low Ix, and trimmed nfet
 degeneration under the output device takes out the rest at the trim point. Its
@@ -214,7 +220,7 @@ Its behaviour is as follows.
   charged vf reads high.
 - READY rises 6,400 cycles (400 us) after EN rises and falls with EN. The
   count is the most the specification allows; the worst start-up measured on
-  the whole circuit is 399.5 us at ss_cold (section 4.2).
+  the whole circuit is 399.4 us at ss_cold (section 4.2).
 - EN follows the request while TEST is high, because the trim runs with the
   macro enabled, and READY stays low. A fall of TEST is a disable: EN falls
   with it, the off timer runs, and EN rises again after it.
@@ -231,16 +237,13 @@ with the kit's stock OpenROAD flow (section 5).
 =================
 
 The figures below come from ``signoff run signoff/issrim.toml`` of
-2026-12-24 on the present circuit, with the core simulated from its extracted
-layout and the other cells from their schematics; the start-up rows come from
-``signoff sim signoff/issrim.toml startup`` and the filter and model rows from
-``signoff sim signoff/issrim.toml model`` at each corner, run on the same
-circuit after the whole-circuit start-up bench and the model bench were
-built. The runs cover the three corners tt (27 C, 1.8 V), ss_cold (-20 C,
-1.62 V, resistors and capacitors high) and ff_hot (85 C, 1.98 V, resistors and
-capacitors low). The trim code is found at 27 C and 1.8 V at each corner's
-process and then held. Limits are the specification's, and the last column
-gives the status of the row in those runs.
+2026-12-25 on the present circuit, with the core simulated from its extracted
+layout and the other cells from their schematics. The runs cover the three
+corners tt (27 C, 1.8 V), ss_cold (-20 C, 1.62 V, resistors and capacitors
+high) and ff_hot (85 C, 1.98 V, resistors and capacitors low). The trim code
+is found at 27 C and 1.8 V at each corner's process and then held. Limits are
+the specification's, and the last column gives the status of the row in those
+runs.
 
 .. list-table::
    :header-rows: 1
@@ -259,39 +262,39 @@ gives the status of the row in those runs.
      - 0.3
      - met
    * - RMS error, 500 kHz sine, 250 mV peak (%)
-     - 0.40
-     - 0.45
-     - 0.63
+     - 0.41
+     - 0.59
+     - 0.62
      - 3 at tt, 5
      - met
    * - RMS error, 35 kHz sine, 250 mV peak (%)
-     - 0.41
-     - 0.35
+     - 0.40
+     - 0.36
      - 0.24
      - 3 at tt, 5
      - met
    * - IOUT, 500 kHz sine, 250 mV peak (uA)
      - 7.05
-     - 6.66
+     - 6.65
      - 7.51
      - none
      - printed
    * - Start-up from the EN pin to 5% of the settled final value, 25 mV 50 kHz input, logic in the loop (us)
-     - 338.6
-     - 399.5
-     - 239.1
+     - 348.6
+     - 399.4
+     - 249.4
      - 400
      - met
    * - Start-up final value, drift between the last two 200 us windows (%)
-     - 0.0012
-     - 0.0001
-     - 0.0005
+     - 0.0015
+     - 0.0030
+     - 0.0017
      - 0.25
      - met
    * - Output error from its final value when READY rises (%)
-     - 2.21
-     - 4.78
-     - 0.63
+     - 2.47
+     - 4.75
+     - 0.72
      - 5
      - met
    * - Averaging-loop phase margin at 125 mV DC (deg)
@@ -299,6 +302,18 @@ gives the status of the row in those runs.
      - 154.3
      - 156.6
      - 55
+     - met
+   * - Iout/2 copy loop phase margin, least over 12.5 to 250 mV DC and TEST (deg)
+     - 61.9
+     - 52.5
+     - 67.7
+     - 45
+     - met
+   * - Ring at pr 1 us after a 1 uA, 2 ns IXT kick at the trim point (% of the kick's swing)
+     - 0
+     - 0
+     - 0
+     - 1
      - met
    * - Rectifier amplifier phase margin, least (deg)
      - 58.6
@@ -320,7 +335,7 @@ gives the status of the row in those runs.
      - met
    * - Supply current, full-scale input (uA)
      - 225.3
-     - 221.2
+     - 221.1
      - 230.0
      - 270 at tt
      - met
@@ -332,8 +347,8 @@ gives the status of the row in those runs.
      - met
    * - RMS error, 500 kHz sine, 25 mV peak (%)
      - 12.2
-     - 17.8
-     - 7.2
+     - 17.9
+     - 7.3
      - 3 at tt, 5
      - missed
    * - RMS error, twelve in-phase tones, 250 mV peak (%)
@@ -350,17 +365,20 @@ gives the status of the row in those runs.
      - met
    * - Model against transistors, 500 kHz sine, 250 mV peak (% of reading)
      - 1.13
-     - 0.92
-     - 1.16
+     - 1.09
+     - 1.15
      - 1.5
      - met
 
 The two amplifier margins come from decks that build the broken loop from the
-cells' own subcircuits, so they are schematic figures. The averaging loop's
-gain at DC is slightly above one, because a fixed share
-of Iw is taken from the output device's current, so the loop gain is 0.5 to
-0.6 dB at DC and crosses unity between 347 and 482 Hz, where its margin is
-measured.
+cells' own subcircuits, so they are schematic figures. The copy loop's margin
+is taken on the extracted core, broken at the follower's gate in a copy of its
+netlist, as the least over five DC inputs from 12.5 to 250 mV and TEST at Iw
+10 uA with Ix 15 and 22 uA. Its ring row kicks IXT at the trim point and reads
+pr from 1 to 1.2 us later at 0.1 ns steps. The averaging loop's gain at DC
+is slightly above one, because a fixed share of Iw is taken from the output
+device's current, so the loop gain is 0.75 to 0.91 dB at DC and crosses unity
+between 347 and 482 Hz, where its margin is measured.
 
 4.1 Error before and after trim
 -------------------------------
@@ -368,16 +386,15 @@ measured.
 .. figure:: plots/core_error.png
 
    Core error after trim against Ix at Iw = 10 uA, one curve a corner, from
-   the core_error runs of ``signoff sim signoff/issrim.toml startup core_error
-   --samples 0 --out build/signoff/final`` of 2026-12-25 (extracted core),
-   drawn by ``make plots RUN=build/signoff/final/spec``.
+   the core_error runs of ``signoff run signoff/issrim.toml`` of 2026-12-25
+   (extracted core), drawn by ``make plots``.
 
 The table below gives the core error over Ix of 1 to 15 uA at Iw = 10 uA
 before trim (at the middle code 16) and after it, with the largest step of
-IOUT per code near the code found. The figures come from ``signoff sim
-signoff/issrim.toml core_error`` on the extracted core, at each corner and in
-a fixed-seed mismatch run of 20 samples at tt, where every sample is trimmed
-at 27 C and 1.8 V.
+IOUT per code near the code found. The figures come from the core_error runs
+of the same sign-off on the extracted core, at each corner and in a
+fixed-seed mismatch run of 20 samples at tt, where every sample is trimmed at
+27 C and 1.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -392,29 +409,30 @@ at 27 C and 1.8 V.
      - 0.500
      - 0.779
      - 0.465
-     - 0.079 to 1.75
+     - 0.130 to 1.47 (19 samples)
    * - Core error after trim (uA)
      - 0.088
      - 0.148
      - 0.141
-     - 0.074 to 0.607
+     - 0.094 to 0.521 (19 samples)
    * - Trim code found
      - 20
      - 20
      - 20
-     - 1 to 28
+     - 3 to 26; sample 8 beyond 31
    * - Largest step of IOUT per code near that code (uA)
      - 0.112
      - 0.122
      - 0.096
-     - 0.086 to 0.168
+     - 0.087 to 0.149 (19 samples)
 
 Before trim, IOUT at the trim point (Ix = 15 uA) at code 16 spreads over the
-20 samples with a mean of -0.19 uA and a sigma of 0.88 uA about 22.5 uA, from
--1.43 to +1.75 uA. After trim one sample (0.607 uA) lies just over the 0.6 uA
-limit of the mismatch row, which stays open. The largest contributors, each varied alone on the
-schematic with the drawn fingers, are the loop units and the Iout/2 copies,
-then the Iw mirrors.
+19 samples that trim with a mean of -0.22 uA and a sigma of 0.73 uA about
+22.5 uA, from -1.29 to +1.47 uA. Sample 8 lies lower: at code 31, the top of
+the range, it is still 0.161 uA short of 22.5 uA, so it cannot be trimmed
+(design notes 4.25), and the mismatch rows of the sign-off stay open. The
+largest contributors, each varied alone on the schematic with the drawn
+fingers, are the loop units and the Iout/2 copies, then the Iw mirrors.
 
 4.2 Start-up
 ------------
@@ -423,8 +441,8 @@ then the Iw mirrors.
 
    IOUT after the EN pin rises with a 25 mV peak 50 kHz input, the whole
    circuit started by its control logic at the reset codes (gain 20, offset
-   0), from the startup runs of the same ``signoff sim`` run as section 4.1
-   (extracted core), drawn by ``make plots``.
+   0), from the startup runs of the same sign-off as section 4.1 (extracted
+   core), drawn by ``make plots``.
 
 The start-up bench runs the whole circuit: ``issrim_ctl`` compiled for Icarus
 in ngspice's d_cosim, clocked at 16 MHz, drives EN, TEST, TRIM and OFS
@@ -433,8 +451,8 @@ chip's 10 uA reference is gated with EN. Reset is released 1 ms before
 EN_REQ rises, so the off timer has run out. Figures are timed from the EN
 pin. The final value is the mean over the last 200 us of a record that runs
 1.5 ms past EN, and its drift is the change from the 200 us before. The table
-below gives the figures at each corner (``signoff sim signoff/issrim.toml
-startup``, extracted core).
+below gives the figures at each corner (startup runs of ``signoff run
+signoff/issrim.toml``, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -445,32 +463,33 @@ startup``, extracted core).
      - ss_cold
      - ff_hot
    * - EN to within 5% of the final value (us)
-     - 338.6
-     - 399.5
-     - 239.1
+     - 348.6
+     - 399.4
+     - 249.4
    * - Final value (uA)
-     - 0.7536
-     - 0.7301
-     - 0.8235
+     - 0.7534
+     - 0.7300
+     - 0.8233
    * - Drift of the final value (%)
-     - 0.0012
-     - 0.0001
-     - 0.0005
+     - 0.0015
+     - 0.0030
+     - 0.0017
    * - EN to READY (us)
-     - 400.01
-     - 400.01
+     - 400.00
+     - 400.00
      - 400.01
    * - Error from the final value when READY rises (%)
-     - 2.21
-     - 4.78
-     - 0.63
+     - 2.47
+     - 4.75
+     - 0.72
 
 At this input the output jumps within a few microseconds to about twice its
 final value, while Iw is still near the bleed level, and settles from above as
-the Iw mirror's gates charge. A full-scale input (250 mV peak at 50 kHz,
-outside the sign-off, tt) rises from below and stays within 5% from about
-190 us. At ss_cold only 0.5 us separates the start-up from READY, and the
-output is 4.78% from its final value when READY rises (section 4.6).
+the Iw mirror's gates charge. A full-scale input (250 mV peak at 50 kHz, the
+startup deck with its input changed, outside the sign-off, tt, extracted
+core) rises from below and stays within 5% from 203.1 us. At ss_cold only
+0.6 us separates the start-up from READY, and the output is 4.75% from its
+final value when READY rises (section 4.6).
 
 4.3 Untrimmed gain
 ------------------
@@ -478,9 +497,9 @@ output is 4.78% from its final value when READY rises (section 4.6).
 The trim does not act on the transconductance, so the absolute gain keeps its
 spread. For a DC input of 176.8 mV the output is 7.07 uA at tt, 6.69 uA at
 ss_cold and 7.55 uA at ff_hot (rms runs, extracted core), which is 40.0,
-37.8 and 42.7 uA/V against the nominal 40 uA/V. Over the 20 mismatch
-samples at tt (rms_low mismatch run), the gain has a mean of 40.3 uA/V and a
-sigma of 1.00 uA/V (2.5%), from 38.8 to 42.7 uA/V.
+37.8 and 42.7 uA/V against the nominal 40 uA/V. Over the 19 mismatch
+samples at tt that trim (rms_low mismatch run), the gain has a mean of
+40.1 uA/V and a sigma of 0.83 uA/V (2.1%), from 38.8 to 41.5 uA/V.
 
 4.4 Offset
 ----------
@@ -491,8 +510,8 @@ the worst sample. The dominant groups are the gm tail mirror, the rect input
 mirror, the input pair and the class-B mirrors, none of them alone. After the
 null the sigma is 0.005 uA and the worst sample 0.15% (``make offset``,
 schematic). With each sample trimmed and nulled, the RMS error at 35 kHz and
-250 mV peak is at most 0.95% over the 20 samples (rms_low mismatch run,
-extracted core).
+250 mV peak is at most 0.76% over the 19 samples that trim (rms_low mismatch
+run, extracted core); sample 8 cannot be trimmed (section 4.1).
 
 4.5 Real-number model
 ---------------------
@@ -549,7 +568,8 @@ starts from the DC state of equal RMS and is read as the limit of three
 minutes. ``make model_parameters`` copies the three corners' parameters to
 ``model/issrim_<corner>.svh``, generated files from which ``make model`` and,
 at tt, the logic bench take them. The parameters at each corner are given in
-the table below (model bench runs of 2026-12-25).
+the table below (model bench runs of ``signoff run signoff/issrim.toml`` of
+2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -608,9 +628,9 @@ the table below (model bench runs of 2026-12-25).
      - 0.988
      - 0.985
    * - Iw mirror gate charge Q_IW (pC)
-     - 4.66
-     - 4.63
-     - 2.55
+     - 4.89
+     - 7.73
+     - 3.42
    * - Start delay (us)
      - 0
      - 0
@@ -634,7 +654,7 @@ within 0.2%.
      - ff_hot
    * - IOUT, transistors, 500 kHz sine (uA)
      - 7.046
-     - 6.660
+     - 6.649
      - 7.506
    * - IOUT, model, same sine (uA)
      - 7.125
@@ -642,26 +662,26 @@ within 0.2%.
      - 7.592
    * - Model against transistors (% of reading), limit 1.5
      - 1.13
-     - 0.92
-     - 1.16
+     - 1.09
+     - 1.15
    * - DC reading at 176.8 mV, transistors and model (uA)
      - 7.074, 7.075
      - 6.687, 6.686
      - 7.550, 7.553
    * - RMS error of the bench's transistor sine (%)
      - 0.41
-     - 0.41
-     - 0.63
+     - 0.57
+     - 0.62
    * - RMS error of the rms row (%)
-     - 0.40
-     - 0.45
-     - 0.63
+     - 0.41
+     - 0.59
+     - 0.62
    * - RMS error of the model's sine (%)
      - 0.74
-     - 0.53
+     - 0.52
      - 0.60
 
-The shortened transistor sine repeats the rms row within 0.04% at every
+The shortened transistor sine repeats the rms row within 0.02% at every
 corner. The model reads the sine above its DC reading, the transistors below,
 which sets most of the agreement figure (design notes 8.8).
 
@@ -685,45 +705,45 @@ and the startup runs of section 4.2.
    * - 25 mV peak, 500 kHz, error (%)
      - -12.2
      - +18.8
-     - -17.8
-     - +16.5
-     - -7.2
+     - -17.9
+     - +37.1
+     - -7.3
      - +16.0
    * - Twelve in-phase tones, 40 to 480 kHz, 250 mV peak, error (%)
      - +12.5
      - +21.4
      - +14.9
-     - +23.5
+     - +23.4
      - +7.4
-     - +15.4
+     - +15.6
    * - Start-up from EN, 25 mV 50 kHz (us)
-     - 338.6
-     - 341.8
+     - 348.6
+     - 347.3
+     - 399.4
      - 399.5
-     - 401.6
-     - 239.1
-     - 236.8
+     - 249.4
+     - 252.0
    * - Start-up from EN, 250 mV 50 kHz (us)
-     - 190, outside the sign-off
-     - 148.5
+     - 203.1, outside the sign-off
+     - 147.5
      - not run
-     - 198.3
+     - 168.2
      - not run
-     - 149.0
+     - 147.9
 
 The model differs from the transistors by more than 1.5% of reading in two
-of these rows, at every corner. At 25 mV it reads 16 to 19% high where the
+of these rows, at every corner. At 25 mV it reads 16 to 37% high where the
 transistors read 7 to 18% low, because its TEST-mode core table rises to
 several times the square law below Iw = 1 uA from Ix/Iw = 1.5 up (design
 notes 8.3), which the closed loop on transistors does not reach. With twelve
 tones it reads 8 to 9% higher than the transistors for the same reason at
 Iw near 2 uA. The model therefore shows the sign of the crest-factor error
 but overstates it, and it does not show the small-signal loss; its
-start-up agrees within 3.2 us, because its Iw mirror charge is fitted there,
-and its full-scale start of 149 us at tt lies near the 190 us that the
-transistors take. The model's 2.5 mV points at ss_cold and ff_hot sit in the
+start-up agrees within 2.6 us, because its Iw mirror charge is fitted there,
+while its full-scale start of 148 us at tt is 55 us shorter than the
+transistors' 203.1 us. The model's 2.5 mV points at ss_cold and ff_hot sit in the
 core's high state at DC and with the signal alike, so their small errors mean
-nothing. Of the sweeps' 114 points (51 crest-factor, 63 dynamic-range), 65
+nothing. Of the sweeps' 114 points (51 crest-factor, 63 dynamic-range), 63
 lie beyond 3% at tt or 5% at a corner (``make model``, model); the Issrim
 model sweeps list every one.
 
@@ -742,8 +762,10 @@ model sweeps list every one.
 -----------------
 
 Three figures of the specification are not met. One of the 20 mismatch
-samples keeps 0.607 uA of core error after trim against 0.6 uA (section 4.1).
-A 25 mV peak sine at 500 kHz reads 12.2% low at tt and 17.8% low at ss_cold,
+samples cannot be trimmed, because it lies beyond the top of the trim range,
+and the other 19 keep at most 0.521 uA of core error after trim against
+0.6 uA (section 4.1).
+A 25 mV peak sine at 500 kHz reads 12.2% low at tt and 17.9% low at ss_cold,
 because the signal current charges the rectifier's input node while both
 halves are off, and that charge never reaches the core (rect_small: 11.8% of
 the mean lost at 1 uA peak at tt). Signals whose crest factor is well above
@@ -762,11 +784,11 @@ can judge them.
      - Limit
      - Run
    * - Start-up from EN at ss_cold (us)
-     - 399.5
+     - 399.4
      - 400
      - startup, extracted core
    * - Output error when READY rises at ss_cold (%)
-     - 4.78
+     - 4.75
      - 5
      - startup, extracted core
    * - Rectifier amplifier phase margin at ff_hot (deg)
@@ -779,7 +801,7 @@ can judge them.
      - rms, extracted core
 
 The READY count of 6,400 cycles is the most the specification allows, and it
-lies 0.5 us after the worst start-up. A filter pole nearer 1 kHz would add
+lies 0.6 us after the worst start-up. A filter pole nearer 1 kHz would add
 margin, but the filter keeps only 35.1 dB against the 70 kHz ripple of a
 35 kHz input at the ss_cold_rc_low crossing, against 35 dB.
 
@@ -791,7 +813,7 @@ The control logic runs through the kit's stock OpenROAD flow
 (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a hold margin of
 0.1 ns and a fixed die of 70 by 70 um. The flow bench times the routed block
 with each corner's library loaded alone and a 5% derate. The table below gives
-its figures (``signoff sim signoff/issrim.toml flow``, 2026-12-25).
+its figures (flow bench of ``signoff run signoff/issrim.toml``, 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -832,16 +854,17 @@ the model bench).
    The drawn core (Magic, from the kit's device generators), drawn layers only,
    by ``layout/plot.py``.
 
-The core is drawn in five rows: the nfet mirrors, trimmed devices and
-amplifier input pair at the bottom, then the translinear loop in common
-centroid with dummies over deep n-well (its upper devices in their own
-p-wells, with source-body ties), the Iout/2 copies and half of the Iw pfet
-mirror units, the other half, and at the top the output copies, cascodes, the
-amplifier's compensation capacitor and the resistor array in which RL and the
-copies' source resistors are interdigitated units. Every port is labelled on
-metal. The drawn core measures 339 by 165 um, and the sign-off reports an area
-of 54,031 um² (``signoff run signoff/core.toml``). It passes the kit's DRC,
-netgen's LVS and the capacitance extraction.
+The core is drawn in five rows: the nfet mirrors, trimmed devices, the copy
+loop's standing-current sinks and the amplifier input pair at the bottom, then
+the translinear loop in common centroid with dummies over deep n-well (its
+upper devices in their own p-wells, with source-body ties), the Iout/2 copies
+and half of the Iw pfet mirror units, the other half, and at the top the
+output copies, cascodes, the amplifier's and the copy loop's compensation
+capacitors, the copy loop's zero resistor and the resistor array in which RL
+and the copies' source resistors are interdigitated units. Every port is
+labelled on metal. The drawn core measures 335 by 162 um, and the sign-off
+reports an area of 54,406 um² (``signoff run signoff/core.toml``). It passes
+the kit's DRC, netgen's LVS and the capacitance extraction.
 
 The rest of the macro stays schematic. The 40 pF filter capacitor (32 MIM units
 of 25 by 25 um) and about 13,000 squares of res_high_po in the filter resistor

@@ -322,6 +322,49 @@ come from the schematic and from the block bench named in the note.
     without slowing the 500 kHz response (4.14, 4.20); the Iw nfet mirror
     cannot grow without slowing the start (4.21).
 
+4.23 The Iout/2 copy loop rang
+    The replica cascode's drain pr, the follower xfol, the copy gates at pg
+    and xpra with its cascode back to pr form a loop whose one
+    high-impedance node, pr, had no compensation. Its crossing rose with the
+    copy current, to 21 to 105 MHz from 125 mV DC up, above the follower's
+    pole at pg (about 330 um² of copy gate on 20 uA), so its margin fell to
+    -22 to -40 degrees and the core rang without end at every corner
+    (copy_loop and copy_ring, extracted core). The DC benches found the
+    unstable equilibrium, and transient steps of 40 ns stepped over the ring.
+    A 1.3 pF MIM capacitor in series with 6 kOhm of res_high_po from pr to
+    pg now takes pr's signal past the follower above the network's zero
+    (4.24): the least margin is 52.5 degrees, at ss_cold with 50 mV DC
+    (copy_loop, extracted core), and a kick at the trim point leaves no ring
+    after 1 us (copy_ring).
+
+4.24 A capacitor from pr to VDD slowed the copy
+    The first network, 1 pF in series with 4 kOhm from pr to VDD, held the
+    loop's margin above 55 degrees, but its crossing then fell with the copy
+    current, to 0.3 MHz at 12.5 mV DC, and near each zero of Ix the copy
+    trailed Iout/2 while that current charged the capacitor. A 500 kHz sine of
+    250 mV peak read 1.38% low at tt (rms, extracted core), and the model,
+    which carries no such lag, read 2.15% above the transistors (model, tt),
+    over its 1.5% row. A standing current of 5.5 uA through the copy, with
+    its share taken back at b3 by a cascoded sink, kept the copy fast (the
+    sine read 0.51% low at tt), but the copy mirror's mismatch then acted on
+    that current too, and 3 of the 20 mismatch samples could no longer be
+    trimmed (core_error, mismatch run, extracted core). Between pr and pg the network carries no signal charge, because
+    the two nodes move together, so it needs no standing current.
+
+4.25 One mismatch sample lies beyond the trim range
+    Not mended. The copy loop's compensation adds two devices to the drawn
+    core and reorders its extracted netlist, and ngspice draws the
+    fixed-seed mismatch in netlist order, so the 20 samples of the mismatch
+    runs are new parts. Sample 8 is 0.161 uA short of 22.5 uA at code 31,
+    the top of the range, so it cannot be trimmed, and the three mismatch
+    rows have no figure for it. The other 19 trim at codes 3 to 26, keep at
+    most 0.521 uA of core error and read within 0.76% at 35 kHz (core_error
+    and rms_low, mismatch runs, extracted core). The degeneration can only
+    lower Iout, and code 31 sits 3 mV below the top of the string, which the
+    trim DAC's follower pins to vs. Raising it needs a wider follower, whose
+    temperature slope then moves the held code's output at the corners, so
+    the range belongs to a revision of the trim DAC.
+
 5 Benches
 =========
 
@@ -444,15 +487,16 @@ core simulated from its extracted layout.
     carry this behaviour. Not mended in this revision; the datasheet's model
     section sets those figures beside the transistors'.
 
-8.4 The start-up margin at ss_cold is half a microsecond
+8.4 The start-up margin at ss_cold is under a microsecond
     With the final value taken where it drifts under 0.25% and the logic's
-    reset codes (gain 20, offset 0), the start-up at ss_cold is 399.5 us
-    against 400 us (338.6 us at tt, 239.1 us at ff_hot), where the shorter
-    bench gave 388.9 us. A pole nearer 1 kHz would shorten it, but the filter
+    reset codes (gain 20, offset 0), the start-up at ss_cold is 399.4 us
+    against 400 us (348.6 us at tt, 249.4 us at ff_hot, startup, extracted
+    core, with the copy loop compensated), where the shorter bench gave
+    388.9 us. A pole nearer 1 kHz would shorten it, but the filter
     keeps only 35.1 dB against the 70 kHz ripple at the ss_cold_rc_low
     crossing (``make crossings``), against 35 dB, so the pole cannot rise.
     The READY count stays at 6,400 cycles, the most the specification
-    allows, 0.5 us after the worst start-up, and the output is 4.78% from
+    allows, 0.6 us after the worst start-up, and the output is 4.75% from
     its final value when READY rises at ss_cold, against 5%.
 
 8.5 The model read the DC input 3% low

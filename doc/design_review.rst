@@ -170,10 +170,10 @@ the others from the schematic.
        500 kHz response allowed, a fixed ratio in the Iout/2 copy that centres
        the range, a tapered string, and a trimmed device further above
        threshold (design notes 2.3, 4.13, 4.18, 4.20).
-     - core_error_mismatch, extracted: every one of the 20 samples trims,
-       codes 1 to 28, and the nominal part takes code 20; the worst sample
-       keeps 0.607 uA against 0.6 uA. Open after five recorded attempts
-       (design notes 4.22, signoff/pending).
+     - core_error_mismatch, extracted: the nominal part takes code 20; 19 of
+       the 20 samples trim, codes 3 to 26, and keep at most 0.521 uA, while
+       sample 8 lies beyond code 31. Open after five recorded attempts
+       (design notes 4.22, 4.25, signoff/pending).
    * - F2
      - The ix offset of gm and rect reached 4.3% against the worse polarity,
        with 6 of 20 samples over 3%.
@@ -181,7 +181,9 @@ the others from the schematic.
      - Signed 6-bit offset DAC at the rect input, nulled at production test
        with DC inputs of both polarities (design notes 3.12).
      - make offset: sigma 0.183 uA before and 0.005 uA after the null
-       (schematic); rms_low_error_mismatch, extracted: at most 0.95% over the 20 samples, each trimmed and nulled, against 3%. Met.
+       (schematic); rms_low_error_mismatch, extracted: at most 0.76% over
+       the 19 samples that trim, each nulled, against 3%; open, because
+       sample 8 cannot be trimmed (design notes 4.25).
    * - F3
      - A 25 mV peak sine at 500 kHz read 11.6% low at tt and 17.2% at
        ss_cold.
@@ -234,20 +236,22 @@ below were each run on the design as it now stands.
        loop units could not grow, design notes 4.14 and 4.20), which brought
        the sigma at the trim point to 0.88 uA, and the range was centred on
        the spread.
-     - core_error_mismatch over the whole sweep, extracted: worst sample
-       0.607 uA against 0.6 uA, the other 19 within 0.53 uA. Open.
+     - core_error_mismatch over the whole sweep, extracted: 19 samples within
+       0.521 uA; sample 8 beyond the range. Open.
    * - V2
      - Equal string units give steps that grow along the code.
      - serious
      - Tapered string units.
      - step_max_ua of core_error at every corner, extracted: 0.112 uA at tt,
-       0.122 uA at ss_cold, 0.096 uA at ff_hot; 0.086 to 0.168 uA over the
-       20 mismatch samples.
+       0.122 uA at ss_cold, 0.096 uA at ff_hot; 0.087 to 0.149 uA over the
+       19 mismatch samples that trim.
    * - V3
      - An offset sigma of 0.057 uA leaves too little of the 3% for the rest.
      - serious
      - Offset DAC and null, residual sigma 0.005 uA.
-     - rms_low_error_mismatch, extracted: at most 0.95% over the 20 samples, each trimmed and nulled, against 3%. Met.
+     - rms_low_error_mismatch, extracted: at most 0.76% over the 19 samples
+       that trim, each nulled, against 3%; open, because sample 8 cannot be
+       trimmed.
    * - V4
      - The small-signal loss is charge lost in the rectifier's dead zone, not
        a late start.
@@ -296,8 +300,8 @@ below were each run on the design as it now stands.
        the READY count stays 6,400 cycles, the most allowed, and the model
        carries the start-up through the Iw mirror's fitted gate charge.
      - startup, startup_final_drift and startup_ready_error at every corner
-       (extracted core): 399.5 us at ss_cold, drift at most 0.0012%, error at
-       READY 4.78% at ss_cold. Met, with 0.5 us of margin (design notes 8.4).
+       (extracted core): 399.4 us at ss_cold, drift at most 0.0030%, error at
+       READY 4.75% at ss_cold. Met, with 0.6 us of margin (design notes 8.4).
        logic_bench with the model: no failure in 91,065 checks, full scale within 0.23% and 25 mV within 2.20% of the final value wherever READY is high. Met.
    * - W2
      - Leaving TEST restarted READY with no off time, so the next reading
@@ -380,7 +384,7 @@ below were each answered as follows.
      - Thin margins: rect_stability, start-up, supply current.
      - minor
      - Recorded as limits of use.
-     - Datasheet section 4.6: 47.2 against 45 degrees, 399.5 against 400 us,
+     - Datasheet section 4.6: 47.2 against 45 degrees, 399.4 against 400 us,
        225.3 against 270 uA.
    * - G6
      - The README called every figure schematic, as signoff labels them.
@@ -398,3 +402,25 @@ below were each answered as follows.
      - .ci/run on a clean clone of the tree before this row was written:
        green in 22.6 minutes (1,355 s) on 8 cores, with signoff/issrim.toml
        spec taking 1,099 s. Met.
+
+7 Finding on the core's copy loop
+=================================
+
+One finding was made on the signed-off core after the review above, and is
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - H1
+     - The uncompensated Iout/2 copy loop rang from mid scale up.
+     - serious
+     - 1.3 pF in series with 6 kOhm from pr to the copy gates, past the
+       follower.
+     - copy_stability and copy_settling at every corner.

@@ -55,55 +55,55 @@ The table below gives every waveform at 250 mV peak.
      - 2 tones, 40-80 kHz
      - 2.00
      - 125.00
-     - +2.39
+     - +2.40
      - within
    * - tt
      - 3 tones, 40-120 kHz
      - 2.45
      - 102.06
-     - +5.93
+     - +5.96
      - beyond
    * - tt
      - 4 tones, 40-160 kHz
      - 2.83
      - 88.39
-     - +9.60
+     - +9.62
      - beyond
    * - tt
      - 6 tones, 40-240 kHz
      - 3.46
      - 72.17
-     - +15.32
+     - +15.35
      - beyond
    * - tt
      - 8 tones, 40-320 kHz
      - 4.00
      - 62.50
-     - +18.50
+     - +18.51
      - beyond
    * - tt
      - 12 tones, 40-480 kHz
      - 4.90
      - 51.03
-     - +21.38
+     - +21.39
      - beyond
    * - tt
      - 25 tones, 40-280 kHz
      - 7.07
      - 35.36
-     - +39.12
+     - +39.41
      - beyond
    * - tt
      - 47 tones, 40-500 kHz
      - 9.70
      - 25.79
-     - +50.74
+     - +50.94
      - beyond
    * - tt
      - pulses 5 us, 50 kHz
      - 1.42
      - 176.48
-     - +1.18
+     - +1.19
      - within
    * - tt
      - pulses 2.5 us, 50 kHz
@@ -115,25 +115,25 @@ The table below gives every waveform at 250 mV peak.
      - pulses 1.1 us, 50 kHz
      - 3.04
      - 82.29
-     - +13.05
+     - +13.04
      - beyond
    * - tt
      - pulses 0.4 us, 50 kHz
      - 5.11
      - 48.95
-     - +13.32
+     - +13.30
      - beyond
    * - tt
      - pulses 0.2 us, 50 kHz
      - 7.38
      - 33.85
-     - +13.69
+     - +13.67
      - beyond
    * - tt
      - pulses 0.1 us, 50 kHz
      - 10.95
      - 22.83
-     - -0.96
+     - -0.98
      - within
    * - tt
      - multicarrier, 36 carriers, seed 1
@@ -151,97 +151,97 @@ The table below gives every waveform at 250 mV peak.
      - sine 35 kHz
      - 1.41
      - 176.78
-     - +1.06
+     - +1.09
      - within
    * - ss_cold
      - 2 tones, 40-80 kHz
      - 2.00
      - 125.00
-     - +2.71
+     - +2.81
      - within
    * - ss_cold
      - 3 tones, 40-120 kHz
      - 2.45
      - 102.06
-     - +6.84
+     - +7.01
      - beyond
    * - ss_cold
      - 4 tones, 40-160 kHz
      - 2.83
      - 88.39
-     - +10.82
+     - +11.01
      - beyond
    * - ss_cold
      - 6 tones, 40-240 kHz
      - 3.46
      - 72.17
-     - +16.93
+     - +17.05
      - beyond
    * - ss_cold
      - 8 tones, 40-320 kHz
      - 4.00
      - 62.50
-     - +20.54
+     - +20.58
      - beyond
    * - ss_cold
      - 12 tones, 40-480 kHz
      - 4.90
      - 51.03
-     - +23.46
+     - +23.35
      - beyond
    * - ss_cold
      - 25 tones, 40-280 kHz
      - 7.07
      - 35.36
-     - +42.90
+     - +44.95
      - beyond
    * - ss_cold
      - 47 tones, 40-500 kHz
      - 9.70
      - 25.79
-     - +53.72
+     - +55.28
      - beyond
    * - ss_cold
      - pulses 5 us, 50 kHz
      - 1.42
      - 176.48
-     - +0.99
+     - +1.02
      - within
    * - ss_cold
      - pulses 2.5 us, 50 kHz
      - 2.01
      - 124.58
-     - +3.69
+     - +3.71
      - within
    * - ss_cold
      - pulses 1.1 us, 50 kHz
      - 3.04
      - 82.29
-     - +14.99
+     - +14.86
      - beyond
    * - ss_cold
      - pulses 0.4 us, 50 kHz
      - 5.11
      - 48.95
-     - +16.08
+     - +15.91
      - beyond
    * - ss_cold
      - pulses 0.2 us, 50 kHz
      - 7.38
      - 33.85
-     - +15.36
+     - +15.14
      - beyond
    * - ss_cold
      - pulses 0.1 us, 50 kHz
      - 10.95
      - 22.83
-     - +0.11
-     - within
+     - +7.15
+     - beyond
    * - ss_cold
      - multicarrier, 36 carriers, seed 1
      - 3.02
      - 82.77
-     - +7.04
+     - +7.07
      - beyond
    * - ff_hot
      - sine 500 kHz
@@ -253,97 +253,97 @@ The table below gives every waveform at 250 mV peak.
      - sine 35 kHz
      - 1.41
      - 176.78
-     - +0.69
+     - +0.71
      - within
    * - ff_hot
      - 2 tones, 40-80 kHz
      - 2.00
      - 125.00
-     - +1.75
+     - +1.81
      - within
    * - ff_hot
      - 3 tones, 40-120 kHz
      - 2.45
      - 102.06
-     - +3.86
+     - +4.01
      - within
    * - ff_hot
      - 4 tones, 40-160 kHz
      - 2.83
      - 88.39
-     - +6.83
+     - +7.05
      - beyond
    * - ff_hot
      - 6 tones, 40-240 kHz
      - 3.46
      - 72.17
-     - +11.62
+     - +11.88
      - beyond
    * - ff_hot
      - 8 tones, 40-320 kHz
      - 4.00
      - 62.50
-     - +13.85
+     - +14.09
      - beyond
    * - ff_hot
      - 12 tones, 40-480 kHz
      - 4.90
      - 51.03
-     - +15.39
+     - +15.57
      - beyond
    * - ff_hot
      - 25 tones, 40-280 kHz
      - 7.07
      - 35.36
-     - +24.68
+     - +26.45
      - beyond
    * - ff_hot
      - 47 tones, 40-500 kHz
      - 9.70
      - 25.79
-     - +29.91
+     - +31.41
      - beyond
    * - ff_hot
      - pulses 5 us, 50 kHz
      - 1.42
      - 176.48
-     - +0.80
+     - +0.83
      - within
    * - ff_hot
      - pulses 2.5 us, 50 kHz
      - 2.01
      - 124.58
-     - +2.37
+     - +2.45
      - within
    * - ff_hot
      - pulses 1.1 us, 50 kHz
      - 3.04
      - 82.29
-     - +9.49
+     - +9.55
      - beyond
    * - ff_hot
      - pulses 0.4 us, 50 kHz
      - 5.11
      - 48.95
-     - +6.17
+     - +6.11
      - beyond
    * - ff_hot
      - pulses 0.2 us, 50 kHz
      - 7.38
      - 33.85
-     - +2.78
+     - +2.65
      - within
    * - ff_hot
      - pulses 0.1 us, 50 kHz
      - 10.95
      - 22.83
-     - -6.57
+     - -6.78
      - beyond
    * - ff_hot
      - multicarrier, 36 carriers, seed 1
      - 3.02
      - 82.77
-     - +5.49
+     - +5.53
      - beyond
 
 3 Dynamic range
@@ -363,26 +363,26 @@ The table below gives sines from 2.5 to 250 mV peak at 35, 100 and 500 kHz.
    * - tt
      - 35
      - 2.5
-     - 0.0618
-     - -6.39
+     - 0.0712
+     - -0.26
      - beyond
    * - tt
      - 35
      - 5
      - 0.1364
-     - +0.96
+     - +0.89
      - beyond
    * - tt
      - 35
      - 10
-     - 0.3300
-     - +15.84
+     - 0.3284
+     - +15.28
      - beyond
    * - tt
      - 35
      - 25
-     - 0.8921
-     - +22.04
+     - 0.8919
+     - +22.01
      - beyond
    * - tt
      - 35
@@ -393,44 +393,44 @@ The table below gives sines from 2.5 to 250 mV peak at 35, 100 and 500 kHz.
    * - tt
      - 35
      - 100
-     - 3.0036
+     - 3.0037
      - +3.75
      - beyond
    * - tt
      - 35
      - 250
-     - 7.1489
+     - 7.1492
      - +1.06
      - within
    * - tt
      - 100
      - 2.5
-     - 0.0587
-     - -11.12
+     - 0.0690
+     - -3.35
      - beyond
    * - tt
      - 100
      - 5
      - 0.1315
-     - -2.61
+     - -2.67
      - beyond
    * - tt
      - 100
      - 10
      - 0.3246
-     - +13.96
+     - +13.94
      - beyond
    * - tt
      - 100
      - 25
      - 0.8868
-     - +21.32
+     - +21.31
      - beyond
    * - tt
      - 100
      - 50
      - 1.5380
-     - +5.32
+     - +5.31
      - beyond
    * - tt
      - 100
@@ -447,20 +447,20 @@ The table below gives sines from 2.5 to 250 mV peak at 35, 100 and 500 kHz.
    * - tt
      - 500
      - 2.5
-     - 0.0452
-     - -31.52
+     - 0.0456
+     - -36.12
      - beyond
    * - tt
      - 500
      - 5
      - 0.0981
-     - -27.38
+     - -27.43
      - beyond
    * - tt
      - 500
      - 10
      - 0.2675
-     - -6.09
+     - -6.11
      - beyond
    * - tt
      - 500
@@ -489,236 +489,236 @@ The table below gives sines from 2.5 to 250 mV peak at 35, 100 and 500 kHz.
    * - ss_cold
      - 35
      - 2.5
-     - 0.4729
-     - +0.06
+     - 0.9688
+     - -0.04
      - within
    * - ss_cold
      - 35
      - 5
-     - 0.4728
-     - +2.87
+     - 0.9750
+     - +0.02
      - within
    * - ss_cold
      - 35
      - 10
-     - 0.4740
-     - +0.13
+     - 0.9762
+     - -0.14
      - within
    * - ss_cold
      - 35
      - 25
-     - 0.8667
-     - +22.18
+     - 0.9733
+     - +36.87
      - beyond
    * - ss_cold
      - 35
      - 50
-     - 1.4818
-     - +5.83
+     - 1.4811
+     - +5.73
      - beyond
    * - ss_cold
      - 35
      - 100
-     - 2.8622
+     - 2.8625
      - +3.87
      - within
    * - ss_cold
      - 35
      - 250
-     - 6.7577
-     - +1.06
+     - 6.7602
+     - +1.09
      - within
    * - ss_cold
      - 100
      - 2.5
-     - 0.4728
-     - +0.03
+     - 0.9670
+     - -0.23
      - within
    * - ss_cold
      - 100
      - 5
-     - 0.4723
-     - +2.77
+     - 0.9738
+     - -0.10
      - within
    * - ss_cold
      - 100
      - 10
-     - 0.4733
-     - -0.03
+     - 0.9759
+     - -0.18
      - within
    * - ss_cold
      - 100
      - 25
-     - 0.8620
-     - +21.51
+     - 0.9732
+     - +36.87
      - beyond
    * - ss_cold
      - 100
      - 50
-     - 1.4761
-     - +5.42
+     - 1.4759
+     - +5.35
      - beyond
    * - ss_cold
      - 100
      - 100
-     - 2.8560
-     - +3.65
+     - 2.8556
+     - +3.61
      - within
    * - ss_cold
      - 100
      - 250
-     - 6.7535
-     - +1.00
+     - 6.7533
+     - +0.99
      - within
    * - ss_cold
      - 500
      - 2.5
-     - 0.4730
-     - +0.09
+     - 0.9539
+     - -1.58
      - within
    * - ss_cold
      - 500
      - 5
-     - 0.4727
-     - +2.85
+     - 0.9679
+     - -0.71
      - within
    * - ss_cold
      - 500
      - 10
-     - 0.4727
-     - -0.14
+     - 0.9761
+     - -0.15
      - within
    * - ss_cold
      - 500
      - 25
-     - 0.8261
-     - +16.45
+     - 0.9749
+     - +37.10
      - beyond
    * - ss_cold
      - 500
      - 50
      - 1.4328
-     - +2.33
+     - +2.28
      - within
    * - ss_cold
      - 500
      - 100
      - 2.8190
-     - +2.30
+     - +2.29
      - within
    * - ss_cold
      - 500
      - 250
-     - 6.7213
+     - 6.7212
      - +0.51
      - within
    * - ff_hot
      - 35
      - 2.5
-     - 0.1714
-     - +0.27
+     - 0.1783
+     - +4.29
      - within
    * - ff_hot
      - 35
      - 5
-     - 0.2593
-     - +45.48
+     - 0.3925
+     - +12.51
      - beyond
    * - ff_hot
      - 35
      - 10
-     - 0.4613
-     - +8.55
-     - beyond
+     - 0.4624
+     - -0.43
+     - within
    * - ff_hot
      - 35
      - 25
-     - 0.9337
-     - +17.66
+     - 0.9329
+     - +17.57
      - beyond
    * - ff_hot
      - 35
      - 50
-     - 1.6517
-     - +5.20
+     - 1.6521
+     - +5.23
      - beyond
    * - ff_hot
      - 35
      - 100
-     - 3.2056
-     - +3.42
+     - 3.2069
+     - +3.46
      - within
    * - ff_hot
      - 35
      - 250
-     - 7.6020
-     - +0.69
+     - 7.6035
+     - +0.71
      - within
    * - ff_hot
      - 100
      - 2.5
-     - 0.1714
-     - +0.29
+     - 0.1713
+     - +0.23
      - within
    * - ff_hot
      - 100
      - 5
-     - 0.2557
-     - +43.48
+     - 0.3878
+     - +11.17
      - beyond
    * - ff_hot
      - 100
      - 10
-     - 0.4566
-     - +7.45
-     - beyond
+     - 0.4602
+     - -0.89
+     - within
    * - ff_hot
      - 100
      - 25
-     - 0.9268
-     - +16.79
+     - 0.9264
+     - +16.75
      - beyond
    * - ff_hot
      - 100
      - 50
-     - 1.6481
-     - +4.97
+     - 1.6479
+     - +4.96
      - beyond
    * - ff_hot
      - 100
      - 100
-     - 3.2031
+     - 3.2030
      - +3.34
      - within
    * - ff_hot
      - 100
      - 250
-     - 7.6014
-     - +0.68
+     - 7.6022
+     - +0.69
      - within
    * - ff_hot
      - 500
      - 2.5
      - 0.1709
-     - -0.02
+     - -0.00
      - within
    * - ff_hot
      - 500
      - 5
-     - 0.2118
-     - +18.86
-     - beyond
+     - 0.3530
+     - +1.18
+     - within
    * - ff_hot
      - 500
      - 10
-     - 0.4402
-     - +3.59
+     - 0.4552
+     - -1.97
      - within
    * - ff_hot
      - 500
      - 25
      - 0.9207
-     - +16.03
+     - +16.02
      - beyond
    * - ff_hot
      - 500
@@ -729,12 +729,12 @@ The table below gives sines from 2.5 to 250 mV peak at 35, 100 and 500 kHz.
    * - ff_hot
      - 500
      - 100
-     - 3.1944
+     - 3.1943
      - +3.06
      - within
    * - ff_hot
      - 500
      - 250
-     - 7.5922
+     - 7.5920
      - +0.56
      - within

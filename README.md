@@ -43,13 +43,9 @@ offset. The core is drawn in Magic and signed off extracted.
 The table below gathers the figures of the macro's sign-off at the three
 corners of the locked limits (tt 27 C 1.8 V, ss_cold -20 C 1.62 V with
 resistors and capacitors high, ff_hot 85 C 1.98 V with them low), and of the
-mismatch rows over 20 fixed-seed samples at tt. They come from the runs named
-in the Run column: `signoff run signoff/issrim.toml` and `signoff run
-signoff/core.toml` of 2026-12-24 on the present circuit for the rows that
-were built before the model and the logic, and `signoff sim
-signoff/issrim.toml BENCH` of 2026-12-24 and 2026-12-25 for the start-up,
-filter, model, logic and flow rows, and the `.ci/run` of the closing commit
-repeated them all (its time is in the design review, case G7). Each figure is
+mismatch rows over 20 fixed-seed samples at tt. They come from the benches
+named in the Run column, in `signoff run signoff/issrim.toml` and `signoff run
+signoff/core.toml` of 2026-12-25 on the present circuit. Each figure is
 marked by what it was simulated on: the extracted core (every bench of the
 whole macro simulates the core from its extracted layout, capacitance only,
 and the other cells from their schematics), a schematic, the real-number
@@ -58,41 +54,43 @@ configuration of kind models "schematic" in its report and table, although
 the core in those runs is the extracted netlist; the View column below gives
 what was simulated. The sign-off of the macro ends SIGNOFF OPEN while a row of
 `signoff/pending` is open; that list gives each open row's figure and reason.
-The drawn core's own sign-off ends SIGNOFF PASS, with an area of 54,031 um².
+The drawn core's own sign-off ends SIGNOFF PASS, with an area of 54,406 um².
 
 | Row | Limit | Worst | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
 | Core error after trim, Iw 10 uA, Ix 1-15 uA DC | at most 0.3 uA | 0.148 uA | ss_cold | extracted core | core_error | met |
-| Core error after trim, mismatch run | at most 0.6 uA | 0.607 uA | tt sample 15 | extracted core | core_error | missed |
-| RMS error, 500 kHz, 250 mV peak, typical | at most 3 % | 0.404 % | tt | extracted core | rms | met |
-| RMS error, 500 kHz, 250 mV peak | at most 5 % | 0.625 % | ff_hot | extracted core | rms | met |
-| RMS error at every corner (stretch) | at most 3 % | 0.625 % | ff_hot | extracted core | rms | met (stretch) |
-| Start-up from the EN pin to within 5% of final, 25 mV 50 kHz input, logic in the loop | at most 400 us | 399.5 us | ss_cold | extracted core, RTL in d_cosim | startup | met |
-| Start-up final value, drift between the last two 200 us windows | at most 0.25 % | 0.0012 % | tt | extracted core, RTL in d_cosim | startup | met |
-| Output error from its final value when READY rises | at most 5 % | 4.78 % | ss_cold | extracted core, RTL in d_cosim | startup | met |
+| Core error after trim, mismatch run | at most 0.6 uA | 0.521 uA over 19 samples; sample 8 cannot be trimmed | tt samples 20, 8 | extracted core | core_error | missed |
+| RMS error, 500 kHz, 250 mV peak, typical | at most 3 % | 0.410 % | tt | extracted core | rms | met |
+| RMS error, 500 kHz, 250 mV peak | at most 5 % | 0.622 % | ff_hot | extracted core | rms | met |
+| RMS error at every corner (stretch) | at most 3 % | 0.622 % | ff_hot | extracted core | rms | met (stretch) |
+| Start-up from the EN pin to within 5% of final, 25 mV 50 kHz input, logic in the loop | at most 400 us | 399.4 us | ss_cold | extracted core, RTL in d_cosim | startup | met |
+| Start-up final value, drift between the last two 200 us windows | at most 0.25 % | 0.0030 % | ss_cold | extracted core, RTL in d_cosim | startup | met |
+| Output error from its final value when READY rises | at most 5 % | 4.75 % | ss_cold | extracted core, RTL in d_cosim | startup | met |
 | Averaging-loop phase margin, 125 mV DC input | at least 55 deg | 154.3 deg | ss_cold | extracted core | loop | met |
 | Rectifier amplifier phase margin, least over signal current | at least 45 deg | 47.21 deg | ff_hot | schematic (rect alone) | rect_loop | met |
 | Output amplifier phase margin, least over copy current | at least 45 deg | 71.07 deg | ss_cold | schematic (core amplifier and copies) | out_loop | met |
+| Iout/2 copy loop phase margin, least over 12.5 to 250 mV DC and TEST | at least 45 deg | 52.46 deg | ss_cold | extracted core | copy_loop | met |
+| Ring at pr 1 to 1.2 us after a 1 uA, 2 ns IXT kick at the trim point | at most 1 % of the kick's swing | 0 % | every corner | extracted core | copy_ring | met |
 | Output noise, 125 mV DC input, 10 Hz to 100 kHz | at most 20 nA | 1.876 nA | ff_hot | extracted core | noise | met |
 | Output noise (stretch) | at most 10 nA | 1.876 nA | ff_hot | extracted core | noise | met (stretch) |
 | Supply current, full-scale input, typical | at most 270 uA | 225.3 uA | tt | extracted core | rms | met |
-| Model against transistors, 500 kHz, % of reading | at most 1.5 % | 1.155 % | ff_hot | model against extracted core | model | met |
+| Model against transistors, 500 kHz, % of reading | at most 1.5 % | 1.150 % | ff_hot | model against extracted core | model | met |
 | Logic bench failures | at most 0 count | 0 | tt | RTL and model | logic | met |
 | Outputs unknown after reset | at most 0 count | 0 | tt | RTL | logic | met |
 | Routed logic: violations | at most 0 count | 0 | tt | routed netlist | flow | met |
 | Routed logic: worst slack, slow corner | at least 0 ns | 0.600 ns | tt | routed netlist, ss -40 C 1.60 V | flow | met |
 | Routed logic: worst slack, fast corner | at least 0 ns | 0.1095 ns | tt | routed netlist, ff -40 C 1.95 V | flow | met |
 | Trim point repeat between search and sweep | at most 1 nA | 0 nA | tt | extracted core | core_error | met |
-| Trim point repeat, mismatch run | at most 1 nA | 0 nA | tt sample 1 | extracted core | core_error | met |
-| RMS error, 35 kHz, 250 mV peak, typical | at most 3 % | 0.409 % | tt | extracted core | rms_low | met |
-| RMS error, 35 kHz, 250 mV peak | at most 5 % | 0.409 % | tt | extracted core | rms_low | met |
-| RMS error, 35 kHz, 250 mV peak, mismatch run | at most 3 % | 0.952 % | tt sample 19 | extracted core | rms_low | met |
+| Trim point repeat, mismatch run | at most 1 nA | 0 nA over 19 samples; sample 8 cannot be trimmed | tt | extracted core | core_error | missed |
+| RMS error, 35 kHz, 250 mV peak, typical | at most 3 % | 0.402 % | tt | extracted core | rms_low | met |
+| RMS error, 35 kHz, 250 mV peak | at most 5 % | 0.402 % | tt | extracted core | rms_low | met |
+| RMS error, 35 kHz, 250 mV peak, mismatch run | at most 3 % | 0.763 % over 19 samples; sample 8 cannot be trimmed | tt sample 12 | extracted core | rms_low | missed |
 | Supply current with EN low, full-scale input | at most 1 uA | 0.00482 uA | ff_hot | extracted core | pd | met |
 | Filter pole, typical | 800 to 970 Hz | 887.3 Hz | tt | schematic (filter) | lpf | met |
 | Filter pole | 650 to 1250 Hz | 724.7 to 1114.7 Hz | ss_cold, ff_hot | schematic (filter) | lpf | met |
-| RMS error, 500 kHz, 25 mV peak, typical | at most 3 % | 12.19 % | tt | extracted core | rms_small | missed |
-| RMS error, 500 kHz, 25 mV peak | at most 5 % | 17.78 % | ss_cold | extracted core | rms_small | missed |
-| RMS error, twelve in-phase tones 40 to 480 kHz, 250 mV peak | at most 5 % | 14.91 % | ss_cold | extracted core | crest | missed |
+| RMS error, 500 kHz, 25 mV peak, typical | at most 3 % | 12.25 % | tt | extracted core | rms_small | missed |
+| RMS error, 500 kHz, 25 mV peak | at most 5 % | 17.86 % | ss_cold | extracted core | rms_small | missed |
+| RMS error, twelve in-phase tones 40 to 480 kHz, 250 mV peak | at most 5 % | 14.89 % | ss_cold | extracted core | crest | missed |
 | Core error after a null at the corner, drawn core alone, Iw 10 uA, Ix 1-15 uA DC | at most 0.3 uA | 0.181 uA | ff_hot | extracted core alone | core (signoff/core.toml) | met |
 
 The model's own crest-factor and dynamic-range figures are in

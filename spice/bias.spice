@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* bias.spice   Reference mirrors, bleed source and power-down
+* bias.spice   Reference mirrors, bleed, start kick and power-down
 * ---------------------------------------------------------------------------
 .subckt bias VDD VSS IBIAS EN ibgm ibrn ibrp ibcn ibcp ibdac bleed
 
@@ -72,6 +72,22 @@ XBL5   bl6   pbias bl5   VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  a
 XBL6   bl7   pbias bl6   VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ stack segment
 XBL7   bleed pbias bl7   VDD  sky130_fd_pr__pfet_01v8     w=2   l=4   ad=0.58  as=0.58  pd=4.58  ps=4.58  $ stack segment
 
+* start kick, about 1.6 uA for 4 to 6 us after EN
+* At EN the Iw mirror starts from VSS and the core runs at its clip until the
+* return builds up. The kick holds Iw up while the output amplifier wakes, so
+* the return follows vf at once when the clip comes. The switch sits above the
+* source, so the device on the Iw return keeps its drain still at the pulse's end.
+XKW    ks    kq    VDD   VDD  sky130_fd_pr__pfet_01v8     w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ kick switch
+XKS    bleed pbias ks    VDD  sky130_fd_pr__pfet_01v8     w=12  l=2   ad=3.48  as=3.48  pd=24.58 ps=24.58 $ three quarters of a unit
+XTC    tm    pbias VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58  $ timer current
+XTD    tm    en_b  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ timer reset while EN is low
+XCT    tm    VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.9 pF, sets the width
+XTP    kt    tm    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58  $ trip device
+XTU    kt    pbias VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=4   ad=0.29  as=0.29  pd=2.58  ps=2.58  $ trip load
+XTK    kt    en_b  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pulse held off while EN is low
+XKIP   kq    kt    VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ switch driver
+XKIN   kq    kt    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ switch driver
+
 * wire loads
 CWIB   IBIAS VSS   20f  $ wire estimate
 CWPB   pbias VDD   20f  $ wire estimate
@@ -83,5 +99,8 @@ CWCP   ibcp  VSS   30f  $ wire estimate
 CWDA   ibdac VSS   30f  $ wire estimate
 CWDG   dac_g VSS   10f  $ wire estimate
 CWBL   bleed VSS   30f  $ wire estimate
+CWKT   kt    VSS   5f   $ wire estimate
+CWKQ   kq    VSS   5f   $ wire estimate
+CWTM   tm    VSS   5f   $ wire estimate
 
 .ends bias

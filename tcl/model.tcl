@@ -31,7 +31,7 @@ namespace eval model {
     # logic at reset codes 20 and 0, extracted core, from signoff sim
     # signoff/issrim.toml startup at each corner of 2026-12-25. The model's
     # start delay is fitted to these.
-    variable startup_us {tt 348.6 ss_cold 399.4 ff_hot 249.4}
+    variable startup_us {tt 268.3 ss_cold 328.6 ff_hot 187.9}
 
     # model step and the Icarus sources
     variable step_ns 5.0

@@ -116,7 +116,9 @@ The control logic's ports are in section 3.4.
 
 With EN high and TEST low the macro needs only the 10 uA reference at IBIAS and
 its trim code. A bleed of about 32 nA joins the Iw return, so the loop starts
-and settles at zero input. The output follows a change of the input RMS with
+and settles at zero input. For about 5 us after EN a kick of about 1.6 uA
+joins it too, so that the core does not sit at its clip while the output
+amplifier wakes. The output follows a change of the input RMS with
 the filter's time constant (about 180 us at tt), and settles within 5% in the
 time given in section 4.
 
@@ -220,7 +222,7 @@ Its behaviour is as follows.
   charged vf reads high.
 - READY rises 6,400 cycles (400 us) after EN rises and falls with EN. The
   count is the most the specification allows; the worst start-up measured on
-  the whole circuit is 399.4 us at ss_cold (section 4.2).
+  the whole circuit is 359.4 us, at ss, 85 C and 1.98 V (section 4.2).
 - EN follows the request while TEST is high, because the trim runs with the
   macro enabled, and READY stays low. A fall of TEST is a disable: EN falls
   with it, the off timer runs, and EN rises again after it.
@@ -263,8 +265,8 @@ runs.
      - met
    * - RMS error, 500 kHz sine, 250 mV peak (%)
      - 0.41
-     - 0.59
-     - 0.62
+     - 0.58
+     - 0.63
      - 3 at tt, 5
      - met
    * - RMS error, 35 kHz sine, 250 mV peak (%)
@@ -280,22 +282,46 @@ runs.
      - none
      - printed
    * - Start-up from the EN pin to 5% of the settled final value, 25 mV 50 kHz input, logic in the loop (us)
-     - 348.6
-     - 399.4
-     - 249.4
+     - 268.3
+     - 328.6
+     - 187.9
      - 400
      - met
    * - Start-up final value, drift between the last two 200 us windows (%)
-     - 0.0015
-     - 0.0030
-     - 0.0017
+     - 0.0035
+     - 0.0014
+     - 0.0010
      - 0.25
      - met
    * - Output error from its final value when READY rises (%)
-     - 2.47
-     - 4.75
-     - 0.72
+     - 1.03
+     - 2.27
+     - 0.38
      - 5
+     - met
+   * - Start-up, worst of 1.62 and 1.98 V at -20 and 85 C (us)
+     - 288.9
+     - 359.4
+     - 228.2
+     - 400
+     - met
+   * - Output error when READY rises, worst of the same four ends (%)
+     - 1.24
+     - 3.40
+     - 0.38
+     - 5
+     - met
+   * - Start kick on the Iw return, EN to its end, least and most of the four ends (us)
+     - 4.71 to 4.77
+     - 5.59 to 5.70
+     - 3.93 to 3.97
+     - 3 to 10
+     - met
+   * - Iw return 40 us after EN, less the bleed alone, worst of the four ends (nA)
+     - 0.010
+     - 0.010
+     - 0.009
+     - 1
      - met
    * - Averaging-loop phase margin at 125 mV DC (deg)
      - 155.1
@@ -334,9 +360,9 @@ runs.
      - 20
      - met
    * - Supply current, full-scale input (uA)
-     - 225.3
-     - 221.1
-     - 230.0
+     - 225.5
+     - 221.3
+     - 230.2
      - 270 at tt
      - met
    * - Supply current, EN low (uA)
@@ -364,9 +390,9 @@ runs.
      - 800 to 970 at tt, 650 to 1250
      - met
    * - Model against transistors, 500 kHz sine, 250 mV peak (% of reading)
-     - 1.13
-     - 1.09
-     - 1.15
+     - 1.14
+     - 1.10
+     - 1.16
      - 1.5
      - met
 
@@ -441,8 +467,8 @@ fingers, are the loop units and the Iout/2 copies, then the Iw mirrors.
 
    IOUT after the EN pin rises with a 25 mV peak 50 kHz input, the whole
    circuit started by its control logic at the reset codes (gain 20, offset
-   0), from the startup runs of the same sign-off as section 4.1 (extracted
-   core), drawn by ``make plots``.
+   0), from the startup runs of the first table below (extracted core),
+   drawn by ``make plots``.
 
 The start-up bench runs the whole circuit: ``issrim_ctl`` compiled for Icarus
 in ngspice's d_cosim, clocked at 16 MHz, drives EN, TEST, TRIM and OFS
@@ -451,8 +477,8 @@ chip's 10 uA reference is gated with EN. Reset is released 1 ms before
 EN_REQ rises, so the off timer has run out. Figures are timed from the EN
 pin. The final value is the mean over the last 200 us of a record that runs
 1.5 ms past EN, and its drift is the change from the 200 us before. The table
-below gives the figures at each corner (startup runs of ``signoff run
-signoff/issrim.toml``, extracted core).
+below gives the figures at each corner (startup runs of ``signoff sim
+signoff/issrim.toml startup`` of 2026-12-25, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -463,33 +489,125 @@ signoff/issrim.toml``, extracted core).
      - ss_cold
      - ff_hot
    * - EN to within 5% of the final value (us)
-     - 348.6
-     - 399.4
-     - 249.4
+     - 268.3
+     - 328.6
+     - 187.9
    * - Final value (uA)
      - 0.7534
      - 0.7300
      - 0.8233
    * - Drift of the final value (%)
-     - 0.0015
-     - 0.0030
-     - 0.0017
+     - 0.0035
+     - 0.0014
+     - 0.0010
    * - EN to READY (us)
      - 400.00
-     - 400.00
+     - 400.01
      - 400.01
    * - Error from the final value when READY rises (%)
-     - 2.47
-     - 4.75
-     - 0.72
+     - 1.03
+     - 2.27
+     - 0.38
 
-At this input the output jumps within a few microseconds to about twice its
-final value, while Iw is still near the bleed level, and settles from above as
-the Iw mirror's gates charge. A full-scale input (250 mV peak at 50 kHz, the
-startup deck with its input changed, outside the sign-off, tt, extracted
-core) rises from below and stays within 5% from 203.1 us. At ss_cold only
-0.6 us separates the start-up from READY, and the output is 4.75% from its
-final value when READY rises (section 4.6).
+The corners pair each process with one supply and temperature end, so the
+start-up rows also run each corner's transistors and passives at 1.62 and
+1.98 V at -20 and 85 C. The table below gives those figures (startup runs of
+the startup_supply_temp rows, ``signoff sim signoff/issrim.toml startup`` of
+2026-12-25, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 11 18 18 18
+
+   * - Transistors, passives
+     - Temperature (C)
+     - VDD (V)
+     - EN to within 5% (us)
+     - Error when READY rises (%)
+     - Final value (uA)
+   * - tt, typical
+     - -20
+     - 1.62
+     - 269.3
+     - 0.97
+     - 0.7934
+   * - tt, typical
+     - -20
+     - 1.98
+     - 288.9
+     - 1.20
+     - 0.7928
+   * - tt, typical
+     - 85
+     - 1.62
+     - 268.8
+     - 1.20
+     - 0.7168
+   * - tt, typical
+     - 85
+     - 1.98
+     - 269.1
+     - 1.24
+     - 0.7288
+   * - ss, high (ss_cold)
+     - -20
+     - 1.62
+     - 328.6
+     - 2.27
+     - 0.7300
+   * - ss, high
+     - -20
+     - 1.98
+     - 358.7
+     - 3.07
+     - 0.7200
+   * - ss, high
+     - 85
+     - 1.62
+     - 348.8
+     - 3.01
+     - 0.6523
+   * - ss, high
+     - 85
+     - 1.98
+     - 359.4
+     - 3.40
+     - 0.6609
+   * - ff, low
+     - -20
+     - 1.62
+     - 218.8
+     - 0.28
+     - 0.8826
+   * - ff, low
+     - -20
+     - 1.98
+     - 228.2
+     - 0.30
+     - 0.8924
+   * - ff, low
+     - 85
+     - 1.62
+     - 179.1
+     - 0.38
+     - 0.8050
+   * - ff, low (ff_hot)
+     - 85
+     - 1.98
+     - 187.9
+     - 0.38
+     - 0.8233
+
+At EN the Iw mirror starts from VSS, so the core meets Iw near zero and runs
+at its clip. The start kick (section 3.1) holds Iw up for 3.9 to 5.7 us while
+the output amplifier wakes (kick runs of ``signoff sim signoff/issrim.toml
+kick``, schematic), so that the return follows vf at once when the clip
+comes. At 25 mV the output then peaks within about 20 us at 1.4 to 1.9 times
+its final value and settles from above with the filter. A full-scale input
+(250 mV peak at 50 kHz, the startup deck with its input changed, outside the
+sign-off, tt, extracted core) rises from below and stays within 5% from
+203.4 us. The worst start-up, 359.4 us at ss, 85 C and 1.98 V, leaves 40.6 us
+before READY, and the output is then 3.40% from its final value.
 
 4.3 Untrimmed gain
 ------------------
@@ -568,8 +686,8 @@ starts from the DC state of equal RMS and is read as the limit of three
 minutes. ``make model_parameters`` copies the three corners' parameters to
 ``model/issrim_<corner>.svh``, generated files from which ``make model`` and,
 at tt, the logic bench take them. The parameters at each corner are given in
-the table below (model bench runs of ``signoff run signoff/issrim.toml`` of
-2026-12-25).
+the table below (model bench runs of ``signoff sim signoff/issrim.toml model``
+of 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -628,9 +746,9 @@ the table below (model bench runs of ``signoff run signoff/issrim.toml`` of
      - 0.988
      - 0.985
    * - Iw mirror gate charge Q_IW (pC)
-     - 4.89
-     - 7.73
-     - 3.42
+     - 3.77
+     - 4.22
+     - 1.10
    * - Start delay (us)
      - 0
      - 0
@@ -653,32 +771,32 @@ within 0.2%.
      - ss_cold
      - ff_hot
    * - IOUT, transistors, 500 kHz sine (uA)
-     - 7.046
-     - 6.649
-     - 7.506
+     - 7.045
+     - 6.648
+     - 7.505
    * - IOUT, model, same sine (uA)
      - 7.125
      - 6.721
-     - 7.592
+     - 7.593
    * - Model against transistors (% of reading), limit 1.5
-     - 1.13
-     - 1.09
-     - 1.15
+     - 1.14
+     - 1.10
+     - 1.16
    * - DC reading at 176.8 mV, transistors and model (uA)
      - 7.074, 7.075
      - 6.687, 6.686
      - 7.550, 7.553
    * - RMS error of the bench's transistor sine (%)
-     - 0.41
-     - 0.57
-     - 0.62
+     - 0.43
+     - 0.58
+     - 0.63
    * - RMS error of the rms row (%)
      - 0.41
-     - 0.59
-     - 0.62
+     - 0.58
+     - 0.63
    * - RMS error of the model's sine (%)
      - 0.74
-     - 0.52
+     - 0.53
      - 0.60
 
 The shortened transistor sine repeats the rms row within 0.02% at every
@@ -706,42 +824,42 @@ and the startup runs of section 4.2.
      - -12.2
      - +18.8
      - -17.9
-     - +37.1
+     - +37.4
      - -7.3
      - +16.0
    * - Twelve in-phase tones, 40 to 480 kHz, 250 mV peak, error (%)
      - +12.5
-     - +21.4
+     - +21.3
      - +14.9
-     - +23.4
+     - +23.5
      - +7.4
-     - +15.6
+     - +14.7
    * - Start-up from EN, 25 mV 50 kHz (us)
-     - 348.6
-     - 347.3
-     - 399.4
-     - 399.5
-     - 249.4
-     - 252.0
+     - 268.3
+     - 267.2
+     - 328.6
+     - 328.6
+     - 187.9
+     - 186.6
    * - Start-up from EN, 250 mV 50 kHz (us)
-     - 203.1, outside the sign-off
-     - 147.5
+     - 203.4, outside the sign-off
+     - 168.0
      - not run
-     - 168.2
+     - 198.8
      - not run
-     - 147.9
+     - 158.6
 
 The model differs from the transistors by more than 1.5% of reading in two
 of these rows, at every corner. At 25 mV it reads 16 to 37% high where the
 transistors read 7 to 18% low, because its TEST-mode core table rises to
 several times the square law below Iw = 1 uA from Ix/Iw = 1.5 up (design
 notes 8.3), which the closed loop on transistors does not reach. With twelve
-tones it reads 8 to 9% higher than the transistors for the same reason at
+tones it reads 7 to 9% higher than the transistors for the same reason at
 Iw near 2 uA. The model therefore shows the sign of the crest-factor error
 but overstates it, and it does not show the small-signal loss; its
-start-up agrees within 2.6 us, because its Iw mirror charge is fitted there,
-while its full-scale start of 148 us at tt is 55 us shorter than the
-transistors' 203.1 us. The model's 2.5 mV points at ss_cold and ff_hot sit in the
+start-up agrees within 1.3 us, because its Iw mirror charge is fitted there,
+while its full-scale start of 168 us at tt is 35 us shorter than the
+transistors' 203.4 us. The model's 2.5 mV points at ss_cold and ff_hot sit in the
 core's high state at DC and with the signal alike, so their small errors mean
 nothing. Of the sweeps' 114 points (51 crest-factor, 63 dynamic-range), 63
 lie beyond 3% at tt or 5% at a corner (``make model``, model); the Issrim
@@ -772,8 +890,8 @@ the mean lost at 1 uA peak at tt). Signals whose crest factor is well above
 that of a sine read high: twelve in-phase tones of 250 mV total peak read
 12.5% high at tt. All three stand open in the sign-off's pending list.
 
-Four met figures have thin margins, listed in the table below so that a user
-can judge them.
+The met figures with the least margin are listed in the table below so that a
+user can judge them.
 
 .. list-table::
    :header-rows: 1
@@ -783,27 +901,14 @@ can judge them.
      - Worst
      - Limit
      - Run
-   * - Start-up from EN at ss_cold (us)
-     - 399.4
-     - 400
-     - startup, extracted core
-   * - Output error when READY rises at ss_cold (%)
-     - 4.75
-     - 5
-     - startup, extracted core
    * - Rectifier amplifier phase margin at ff_hot (deg)
      - 47.2
      - 45
      - rect_loop, schematic
    * - Supply current at full scale, tt (uA)
-     - 225.3
+     - 225.5
      - 270
      - rms, extracted core
-
-The READY count of 6,400 cycles is the most the specification allows, and it
-lies 0.6 us after the worst start-up. A filter pole nearer 1 kHz would add
-margin, but the filter keeps only 35.1 dB against the 70 kHz ripple of a
-35 kHz input at the ss_cold_rc_low crossing, against 35 dB.
 
 5 Control logic implementation
 ==============================
@@ -842,7 +947,7 @@ Both worst slacks are on hold. The logic's own bench (``signoff sim
 signoff/issrim.toml logic``) runs its reset test and the self-checking bench
 around the model at its typical parameters: it makes 91,065 checks with no failure, and after reset no output bit is
 unknown. The largest error of the model's output from its final value while
-READY is high is 0.23% at full scale from reset and 2.20% at 25 mV after a
+READY is high is 0.27% at full scale from reset and 2.21% at 25 mV after a
 TEST exit or a new gain code (``make logic``, model at the tt parameters of
 the model bench).
 

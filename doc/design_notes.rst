@@ -487,17 +487,24 @@ core simulated from its extracted layout.
     carry this behaviour. Not mended in this revision; the datasheet's model
     section sets those figures beside the transistors'.
 
-8.4 The start-up margin at ss_cold is under a microsecond
-    With the final value taken where it drifts under 0.25% and the logic's
-    reset codes (gain 20, offset 0), the start-up at ss_cold is 399.4 us
-    against 400 us (348.6 us at tt, 249.4 us at ff_hot, startup, extracted
-    core, with the copy loop compensated), where the shorter bench gave
-    388.9 us. A pole nearer 1 kHz would shorten it, but the filter
-    keeps only 35.1 dB against the 70 kHz ripple at the ss_cold_rc_low
-    crossing (``make crossings``), against 35 dB, so the pole cannot rise.
-    The READY count stays at 6,400 cycles, the most the specification
-    allows, 0.6 us after the worst start-up, and the output is 4.75% from
-    its final value when READY rises at ss_cold, against 5%.
+8.4 The start-up missed 400 us at the top of the supply range
+    The locked corners pair 1.62 V with -20 C for slow transistors, where the
+    start-up was 399.4 us. At the other supply and temperature ends it was
+    439.5 us at ss, -20 C, 1.98 V and 419.2 us at ss, 85 C, 1.98 V, with
+    7.0% and 5.6% of error when READY rose (startup, extracted core). At EN
+    the Iw mirror starts from VSS and the 32 nA bleed alone charges it, so
+    Iw is near zero and the core sits at its clip (note 8.3) with vl near
+    0.3 V. The filter integrates that clip for the few microseconds that the
+    output amplifier takes to wake from VDD, and the core leaves the clip
+    only once the return has raised Iw above the signal's peak. IOUT then
+    peaks at 2.69 times its final value at 1.98 V (2.32 at 1.62 V) and
+    settles from above, and the clip deepens with VDD. A one-shot in the
+    bias cell now adds about 1.6 uA to the Iw return for 3.9 to 5.7 us
+    after EN. It charges the Iw mirror and holds the core off its clip while
+    the amplifier wakes, so the return follows vf at once when the clip
+    comes. The peak falls to 1.90 times the final value at 1.98 V, and the
+    start-up is at most 359.4 us at every supply and temperature end
+    (datasheet section 4.2).
 
 8.5 The model read the DC input 3% low
     The model's first full run at tt read 6.86 uA for the 176.8 mV DC input,

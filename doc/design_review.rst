@@ -300,16 +300,17 @@ below were each run on the design as it now stands.
        the READY count stays 6,400 cycles, the most allowed, and the model
        carries the start-up through the Iw mirror's fitted gate charge.
      - startup, startup_final_drift and startup_ready_error at every corner
-       (extracted core): 399.4 us at ss_cold, drift at most 0.0030%, error at
-       READY 4.75% at ss_cold. Met, with 0.6 us of margin (design notes 8.4).
-       logic_bench with the model: no failure in 91,065 checks, full scale within 0.23% and 25 mV within 2.20% of the final value wherever READY is high. Met.
+       (extracted core): 328.6 us at ss_cold, drift at most 0.0035%, error at
+       READY 2.27% at ss_cold. Met, and at both supply and temperature ends
+       (design notes 8.4).
+       logic_bench with the model: no failure in 91,065 checks, full scale within 0.27% and 25 mV within 2.21% of the final value wherever READY is high. Met.
    * - W2
      - Leaving TEST restarted READY with no off time, so the next reading
        started from the trim point's charge on vf.
      - serious
      - A fall of TEST is a disable: EN falls, the off timer runs and READY
        counts after EN rises again.
-     - logic_bench, a TEST exit followed by a 25 mV input: within 2.20% of the final value wherever READY is high after the exit; the off time is checked to the cycle. Met.
+     - logic_bench, a TEST exit followed by a 25 mV input: within 2.21% of the final value wherever READY is high after the exit; the off time is checked to the cycle. Met.
    * - W3
      - The start-up was timed from EN_REQ while reset starts the off timer.
      - medium
@@ -324,7 +325,7 @@ below were each run on the design as it now stands.
        The core carries no time constant of its own: a lag in the core moved
        the 500 kHz reading by several percent, so the slow part of the loop
        is placed in the Iw mirror instead (design notes 8.6).
-     - model_agreement at every corner: 1.13% at tt, 0.92% at ss_cold, 1.16% at ff_hot, against 1.5%. Met. Beside rms_small and crest
+     - model_agreement at every corner: 1.14% at tt, 1.10% at ss_cold, 1.16% at ff_hot, against 1.5%. Met. Beside rms_small and crest
        the model differs by more than 1.5% of reading (datasheet section
        4.5). Open as a finding, not as a row.
    * - W5
@@ -384,8 +385,8 @@ below were each answered as follows.
      - Thin margins: rect_stability, start-up, supply current.
      - minor
      - Recorded as limits of use.
-     - Datasheet section 4.6: 47.2 against 45 degrees, 399.4 against 400 us,
-       225.3 against 270 uA.
+     - Datasheet section 4.6: 47.2 against 45 degrees and 225.5 against
+       270 uA. The start-up now leaves 40.6 us (section 7, H2).
    * - G6
      - The README called every figure schematic, as signoff labels them.
      - minor
@@ -403,11 +404,11 @@ below were each answered as follows.
        green in 22.6 minutes (1,355 s) on 8 cores, with signoff/issrim.toml
        spec taking 1,099 s. Met.
 
-7 Finding on the core's copy loop
-=================================
+7 Findings on the signed-off circuit
+====================================
 
-One finding was made on the signed-off core after the review above, and is
-given in the table below.
+Two findings were made on the signed-off circuit after the review above, and
+are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -424,3 +425,9 @@ given in the table below.
      - 1.3 pF in series with 6 kOhm from pr to the copy gates, past the
        follower.
      - copy_stability and copy_settling at every corner.
+   * - H2
+     - Start-up ran at the locked corners only; at ss, -20 C, 1.98 V it took
+       439.5 us.
+     - medium
+     - A 1.6 uA kick on the Iw return for 4 to 6 us after EN.
+     - startup_supply_temp: at most 359.4 us.

@@ -60,12 +60,17 @@ The drawn core's own sign-off ends SIGNOFF PASS, with an area of 54,406 um².
 |---|---|---|---|---|---|---|
 | Core error after trim, Iw 10 uA, Ix 1-15 uA DC | at most 0.3 uA | 0.148 uA | ss_cold | extracted core | core_error | met |
 | Core error after trim, mismatch run | at most 0.6 uA | 0.521 uA over 19 samples; sample 8 cannot be trimmed | tt samples 20, 8 | extracted core | core_error | missed |
-| RMS error, 500 kHz, 250 mV peak, typical | at most 3 % | 0.410 % | tt | extracted core | rms | met |
-| RMS error, 500 kHz, 250 mV peak | at most 5 % | 0.622 % | ff_hot | extracted core | rms | met |
-| RMS error at every corner (stretch) | at most 3 % | 0.622 % | ff_hot | extracted core | rms | met (stretch) |
-| Start-up from the EN pin to within 5% of final, 25 mV 50 kHz input, logic in the loop | at most 400 us | 399.4 us | ss_cold | extracted core, RTL in d_cosim | startup | met |
-| Start-up final value, drift between the last two 200 us windows | at most 0.25 % | 0.0030 % | ss_cold | extracted core, RTL in d_cosim | startup | met |
-| Output error from its final value when READY rises | at most 5 % | 4.75 % | ss_cold | extracted core, RTL in d_cosim | startup | met |
+| RMS error, 500 kHz, 250 mV peak, typical | at most 3 % | 0.411 % | tt | extracted core | rms | met |
+| RMS error, 500 kHz, 250 mV peak | at most 5 % | 0.626 % | ff_hot | extracted core | rms | met |
+| RMS error at every corner (stretch) | at most 3 % | 0.626 % | ff_hot | extracted core | rms | met (stretch) |
+| Start-up from the EN pin to within 5% of final, 25 mV 50 kHz input, logic in the loop | at most 400 us | 328.6 us | ss_cold | extracted core, RTL in d_cosim | startup | met |
+| Start-up final value, drift between the last two 200 us windows | at most 0.25 % | 0.0035 % | tt | extracted core, RTL in d_cosim | startup | met |
+| Output error from its final value when READY rises | at most 5 % | 2.27 % | ss_cold | extracted core, RTL in d_cosim | startup | met |
+| Start-up as above, each corner at 1.62 and 1.98 V and at -20 and 85 C | at most 400 us | 359.4 us | ss_cold at 85 C, 1.98 V | extracted core, RTL in d_cosim | startup | met |
+| Output error when READY rises, the same supply and temperature ends | at most 5 % | 3.40 % | ss_cold at 85 C, 1.98 V | extracted core, RTL in d_cosim | startup | met |
+| Start-up final value drift, the same supply and temperature ends | at most 0.25 % | 0.0066 % | ff_hot at 85 C, 1.62 V | extracted core, RTL in d_cosim | startup | met |
+| Start kick on the Iw return, EN to its end, the same ends | 3 to 10 us | 3.93 to 5.70 us | ff_hot at 85 C, 1.98 V; ss_cold at 85 C, 1.62 V | schematic (bias cell) | kick | met |
+| Iw return 40 us after EN less the bleed, the same ends | at most 1 nA | 0.0105 nA | ss_cold at 85 C, 1.98 V | schematic (bias cell) | kick | met |
 | Averaging-loop phase margin, 125 mV DC input | at least 55 deg | 154.3 deg | ss_cold | extracted core | loop | met |
 | Rectifier amplifier phase margin, least over signal current | at least 45 deg | 47.21 deg | ff_hot | schematic (rect alone) | rect_loop | met |
 | Output amplifier phase margin, least over copy current | at least 45 deg | 71.07 deg | ss_cold | schematic (core amplifier and copies) | out_loop | met |
@@ -73,8 +78,8 @@ The drawn core's own sign-off ends SIGNOFF PASS, with an area of 54,406 um².
 | Ring at pr 1 to 1.2 us after a 1 uA, 2 ns IXT kick at the trim point | at most 1 % of the kick's swing | 0 % | every corner | extracted core | copy_ring | met |
 | Output noise, 125 mV DC input, 10 Hz to 100 kHz | at most 20 nA | 1.876 nA | ff_hot | extracted core | noise | met |
 | Output noise (stretch) | at most 10 nA | 1.876 nA | ff_hot | extracted core | noise | met (stretch) |
-| Supply current, full-scale input, typical | at most 270 uA | 225.3 uA | tt | extracted core | rms | met |
-| Model against transistors, 500 kHz, % of reading | at most 1.5 % | 1.150 % | ff_hot | model against extracted core | model | met |
+| Supply current, full-scale input, typical | at most 270 uA | 225.5 uA | tt | extracted core | rms | met |
+| Model against transistors, 500 kHz, % of reading | at most 1.5 % | 1.160 % | ff_hot | model against extracted core | model | met |
 | Logic bench failures | at most 0 count | 0 | tt | RTL and model | logic | met |
 | Outputs unknown after reset | at most 0 count | 0 | tt | RTL | logic | met |
 | Routed logic: violations | at most 0 count | 0 | tt | routed netlist | flow | met |
@@ -85,7 +90,7 @@ The drawn core's own sign-off ends SIGNOFF PASS, with an area of 54,406 um².
 | RMS error, 35 kHz, 250 mV peak, typical | at most 3 % | 0.402 % | tt | extracted core | rms_low | met |
 | RMS error, 35 kHz, 250 mV peak | at most 5 % | 0.402 % | tt | extracted core | rms_low | met |
 | RMS error, 35 kHz, 250 mV peak, mismatch run | at most 3 % | 0.763 % over 19 samples; sample 8 cannot be trimmed | tt sample 12 | extracted core | rms_low | missed |
-| Supply current with EN low, full-scale input | at most 1 uA | 0.00482 uA | ff_hot | extracted core | pd | met |
+| Supply current with EN low, full-scale input | at most 1 uA | 0.00487 uA | ff_hot | extracted core | pd | met |
 | Filter pole, typical | 800 to 970 Hz | 887.3 Hz | tt | schematic (filter) | lpf | met |
 | Filter pole | 650 to 1250 Hz | 724.7 to 1114.7 Hz | ss_cold, ff_hot | schematic (filter) | lpf | met |
 | RMS error, 500 kHz, 25 mV peak, typical | at most 3 % | 12.25 % | tt | extracted core | rms_small | missed |

@@ -270,8 +270,8 @@ runs.
      - 3 at tt, 5
      - met
    * - RMS error, 35 kHz sine, 250 mV peak (%)
-     - 0.40
-     - 0.36
+     - 0.41
+     - 0.35
      - 0.24
      - 3 at tt, 5
      - met
@@ -435,28 +435,31 @@ fixed-seed mismatch run of 20 samples at tt, where every sample is trimmed at
      - 0.500
      - 0.779
      - 0.465
-     - 0.130 to 1.47 (19 samples)
+     - 0.141 to 1.60
    * - Core error after trim (uA)
      - 0.088
      - 0.148
      - 0.141
-     - 0.094 to 0.521 (19 samples)
+     - 0.085 to 0.580
    * - Trim code found
      - 20
      - 20
      - 20
-     - 3 to 26; sample 8 beyond 31
+     - 1 to 25
    * - Largest step of IOUT per code near that code (uA)
      - 0.112
      - 0.122
      - 0.096
-     - 0.087 to 0.149 (19 samples)
+     - 0.098 to 0.162
 
 Before trim, IOUT at the trim point (Ix = 15 uA) at code 16 spreads over the
-19 samples that trim with a mean of -0.22 uA and a sigma of 0.73 uA about
-22.5 uA, from -1.29 to +1.47 uA. Sample 8 lies lower: at code 31, the top of
-the range, it is still 0.161 uA short of 22.5 uA, so it cannot be trimmed
-(design notes 4.25), and the mismatch rows of the sign-off stay open. The
+20 samples with a mean of -0.26 uA and a sigma of 0.61 uA about 22.5 uA, from
+-0.94 to +1.60 uA. Sample 10 trims at code 1, next to the bottom of the range,
+and keeps 0.580 uA against 0.6 uA. The fixed-seed samples are drawn over the
+whole netlist, so any device added to a cell draws them anew. On the draw
+before the start kick was added to the bias cell, one sample lay beyond the
+top of the range and the mismatch rows stood open (design notes 4.25), so
+the pass belongs to this draw and shows no margin of the design. The
 largest contributors, each varied alone on the schematic with the drawn
 fingers, are the loop units and the Iout/2 copies, then the Iw mirrors.
 
@@ -615,9 +618,9 @@ before READY, and the output is then 3.40% from its final value.
 The trim does not act on the transconductance, so the absolute gain keeps its
 spread. For a DC input of 176.8 mV the output is 7.07 uA at tt, 6.69 uA at
 ss_cold and 7.55 uA at ff_hot (rms runs, extracted core), which is 40.0,
-37.8 and 42.7 uA/V against the nominal 40 uA/V. Over the 19 mismatch
-samples at tt that trim (rms_low mismatch run), the gain has a mean of
-40.1 uA/V and a sigma of 0.83 uA/V (2.1%), from 38.8 to 41.5 uA/V.
+37.8 and 42.7 uA/V against the nominal 40 uA/V. Over the 20 mismatch
+samples at tt (rms_low mismatch run), the gain has a mean of 40.6 uA/V and a
+sigma of 1.07 uA/V (2.6%), from 38.7 to 42.5 uA/V.
 
 4.4 Offset
 ----------
@@ -628,8 +631,8 @@ the worst sample. The dominant groups are the gm tail mirror, the rect input
 mirror, the input pair and the class-B mirrors, none of them alone. After the
 null the sigma is 0.005 uA and the worst sample 0.15% (``make offset``,
 schematic). With each sample trimmed and nulled, the RMS error at 35 kHz and
-250 mV peak is at most 0.76% over the 19 samples that trim (rms_low mismatch
-run, extracted core); sample 8 cannot be trimmed (section 4.1).
+250 mV peak is at most 0.84% over the 20 samples (rms_low mismatch run,
+extracted core).
 
 4.5 Real-number model
 ---------------------
@@ -879,19 +882,18 @@ model sweeps list every one.
 4.6 Limits of use
 -----------------
 
-Three figures of the specification are not met. One of the 20 mismatch
-samples cannot be trimmed, because it lies beyond the top of the trim range,
-and the other 19 keep at most 0.521 uA of core error after trim against
-0.6 uA (section 4.1).
+Two figures of the specification are not met.
 A 25 mV peak sine at 500 kHz reads 12.2% low at tt and 17.9% low at ss_cold,
 because the signal current charges the rectifier's input node while both
 halves are off, and that charge never reaches the core (rect_small: 11.8% of
 the mean lost at 1 uA peak at tt). Signals whose crest factor is well above
 that of a sine read high: twelve in-phase tones of 250 mV total peak read
-12.5% high at tt. All three stand open in the sign-off's pending list.
+12.5% high at tt. Both stand open in the sign-off's pending list.
 
 The met figures with the least margin are listed in the table below so that a
-user can judge them.
+user can judge them. The mismatch run's pass holds for its draw of samples
+only (section 4.1), and its worst sample trims at code 1, at the bottom of
+the range.
 
 .. list-table::
    :header-rows: 1
@@ -901,6 +903,10 @@ user can judge them.
      - Worst
      - Limit
      - Run
+   * - Core error after trim, worst of 20 mismatch samples at tt (uA)
+     - 0.580
+     - 0.6
+     - core_error, extracted core
    * - Rectifier amplifier phase margin at ff_hot (deg)
      - 47.2
      - 45

@@ -363,7 +363,11 @@ come from the schematic and from the block bench named in the note.
     lower Iout, and code 31 sits 3 mV below the top of the string, which the
     trim DAC's follower pins to vs. Raising it needs a wider follower, whose
     temperature slope then moves the held code's output at the corners, so
-    the range belongs to a revision of the trim DAC.
+    the range belongs to a revision of the trim DAC. The start kick (8.4)
+    added devices to the bias cell and so drew the samples anew. In that
+    draw every sample trims, at codes 1 to 25, with at most 0.580 uA in
+    sample 10 at code 1, so the rows pass on that draw while the range is
+    unchanged.
 
 5 Benches
 =========

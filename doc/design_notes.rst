@@ -405,6 +405,16 @@ come from the schematic and from the block bench named in the note.
     schematic, which then gives the extracted figures, and the copy is drawn in
     five fingers as the unit is.
 
+5.6 The start kick's return rang in a deck with an ideal load
+    A bias-only deck that held the Iw return on an ideal 0.45 V source read
+    a residue of 90 to 340 nA after the kick, decaying over tens of
+    microseconds. The current alternated in sign at every time step, which is
+    trapezoidal integration ringing at a node that a voltage source holds,
+    and it appeared with the kick's switch on either side of its source. With
+    gear integration, or with the Iw diode and its copies as the load, the
+    residue is about 0.01 nA. The kick bench therefore loads the return with
+    the Iw diode and its copies, as the core does.
+
 6 Layout
 ========
 

@@ -1,4 +1,4 @@
-Iout/2 copy loop gain at five DC inputs and in TEST, Tian's method at the follower's gate
+Iout/2 copy loop gain at five DC inputs and in TEST, Tian's method at pr
 * ---------------------------------------------------------------------------
 * copy_loop.sp   Iout/2 copy loop stability
 * ---------------------------------------------------------------------------
@@ -27,9 +27,11 @@ vout    iout_s  0   0.6
 
 xdut VDD 0 INP INN IOUT IBIAS EN TEST IXT IWT TRIM4 TRIM TRIM4 TRIM TRIM TRIM TRIM TRIM TRIM TRIM TRIM issrim
 
-* This deck runs from tcl/copy_loop.tcl, which breaks the loop in a copy of
-* the core's netlist: the follower xfol gets a gate node of its own, vcopy
-* joins that gate to pr and icopy feeds the gate.
+* This deck runs from tcl/copy_loop.tcl, which breaks the loop at pr in a copy
+* of the core's netlist: the follower's gate and all else on pr but the
+* channels of xqr and xprc move to pr_probe, vcopy joins pr_probe to pr and
+* icopy feeds pr_probe. Every path of the loop, through the follower and
+* through any network from pr to the copy gates, passes there.
 *
 * Cases: 12.5 to 250 mV DC, then TEST with Iw 10 uA at Ix 15 uA (the trim
 * point) and at Ix 22 uA, where the core output nears its clip and the copy

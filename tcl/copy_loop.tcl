@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# copy_loop.tcl   copy loop bench, broken at the follower's gate
+# copy_loop.tcl   copy loop bench, broken at pr
 # ---------------------------------------------------------------------------
 
 set copy_loop_dir [file dirname [file normalize [info script]]]
@@ -10,52 +10,101 @@ namespace eval copy_loop {
     variable root [file dirname $::copy_loop_dir]
     variable cell core
     variable net pr
-    variable gate pr_probe
+    variable load pr_probe
     variable figures {pm_dc12_deg pm_dc25_deg pm_dc50_deg pm_dc125_deg pm_dc250_deg pm_test15_deg
         pm_test22_deg f0db_dc12_mhz f0db_dc25_mhz f0db_dc50_mhz f0db_dc125_mhz f0db_dc250_mhz
         f0db_test15_mhz f0db_test22_mhz pm_min_deg}
 }
 
-# The core has one transistor with its gate on pr, the follower xfol, in the
-# schematic and in the extracted netlist alike. It gets a gate node of its own,
-# and the Tian probe joins that node to pr.
+# The loop is opened at pr, where each of its paths passes: the follower's gate
+# and anything else hung on pr (a compensation network, wire capacitance) go
+# to a node of their own on the load side, and the channels that drive pr, the
+# replica cascode xqr and the copy cascode xprc (in fingers when extracted),
+# stay on pr. The Tian probe joins the two sides inside the core.
 proc copy_loop::break_loop {text} {
     variable cell
     variable net
-    variable gate
+    variable load
     set lines [split $text "\n"]
     set inside 0
     set seen 0
-    set found {}
+    set moved_gates 0
+    set channels 0
+    set ends -1
     set index 0
     foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
+        set body [regsub {\s\$.*$} $line ""]
+        set words [regexp -all -inline {\S+} $body]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
             set inside 1
             set seen 1
         } elseif {$inside && $first eq ".ends"} {
             set inside 0
-        } elseif {$inside && [string match {[xm]*} $first] && [lindex $words 2] eq $net
-                  && [string match -nocase *fet* [lindex $words 5]]} {
-            lappend found $index
+            set ends $index
+        } elseif {$inside && $first ne "" && ![string match {\**} $first]} {
+            if {[string index $first 0] eq "+"} {
+                error "continuation line in $cell: $line"
+            }
+            # the nodes of the element, by position in the line
+            switch -glob -- $first {
+                x* {
+                    set model [lsearch -regexp $words {=}]
+                    if {$model < 0} {
+                        set model [llength $words]
+                    }
+                    set model [expr {$model - 1}]
+                    set nodes {}
+                    for {set at 1} {$at < $model} {incr at} {
+                        lappend nodes $at
+                    }
+                    if {[string match -nocase *fet* [lindex $words $model]]} {
+                        if {$model != 5} {
+                            error "transistor of $cell with [expr {$model - 1}] nodes: $line"
+                        }
+                        if {[lindex $words 1] eq $net || [lindex $words 3] eq $net} {
+                            incr channels
+                        }
+                        if {[lindex $words 2] eq $net} {
+                            incr moved_gates
+                        }
+                        set nodes {2 4}
+                    }
+                }
+                c* - r* {
+                    set nodes {1 2}
+                }
+                default {
+                    error "element of $cell that the break does not read: $line"
+                }
+            }
+            set changed 0
+            foreach at $nodes {
+                if {[lindex $words $at] eq $net} {
+                    lset words $at $load
+                    set changed 1
+                }
+            }
+            if {$changed} {
+                lset lines $index [join $words " "]
+            }
         }
         incr index
     }
     if {!$seen} {
         error "no subcircuit $cell in the netlist"
     }
-    if {[llength $found] != 1} {
-        error "[llength $found] transistors of $cell have their gate on $net, want one"
+    if {$moved_gates == 0} {
+        error "no transistor of $cell has its gate on $net"
     }
-
-    set index [lindex $found 0]
-    set words [regexp -all -inline {\S+} [lindex $lines $index]]
-    lset words 2 $gate
-    set probe [list [join $words " "] \
-        "vcopy $gate $net dc 0 ac 1" \
-        "icopy 0 $gate dc 0 ac 0"]
-    return [join [lreplace $lines $index $index {*}$probe] "\n"]
+    if {$channels == 0} {
+        error "no transistor of $cell drives $net"
+    }
+    if {$ends < 0} {
+        error "subcircuit $cell has no .ends"
+    }
+    set probe [list "vcopy $load $net dc 0 ac 1" "icopy 0 $load dc 0 ac 0"]
+    return [join [linsert $lines $ends {*}$probe] "\n"]
 }
 
 proc copy_loop::bench {} {

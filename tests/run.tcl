@@ -690,21 +690,24 @@ proc core_lines {text} {
     return $lines
 }
 
-check "copy loop broken at the follower's gate alone" {
+check "copy loop broken at pr, all but the driving channels on the load side" {
     set lines [core_lines [copy_loop::break_loop [read_file [file join $cases copy_loop_core.spice]]]]
-    set at [lsearch -exact $lines "xfol VDD pr_probe pg pg sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5"]
-    if {$at < 0} {
-        error "follower not moved to its own gate: $lines"
-    }
-    if {[lrange $lines $at+1 $at+2] ne {{vcopy pr_probe pr dc 0 ac 1} {icopy 0 pr_probe dc 0 ac 0}}} {
-        error "probe missing after the follower: [lrange $lines $at+1 $at+2]"
+    foreach moved {{xfol VDD pr_probe pg pg sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5}
+                   {xrz pr_probe cz VSS sky130_fd_pr__res_high_po w=1.41 l=24.8}
+                   {xcz cz pr_probe sky130_fd_pr__cap_mim_m3_1 w=10 l=10}} {
+        if {$moved ni $lines} {
+            error "not moved to the load side: $moved"
+        }
     }
     foreach kept {{xqr pr vs sr sr sky130_fd_pr__nfet_01v8_lvt w=8 l=4}
-                  {xcz cz pr sky130_fd_pr__cap_mim_m3_1 w=10 l=10}
                   {xprc pr pc mr VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5}} {
         if {$kept ni $lines} {
             error "changed: $kept"
         }
+    }
+    set ends [lsearch -glob $lines ".ends*"]
+    if {[lrange $lines $ends-2 $ends-1] ne {{vcopy pr_probe pr dc 0 ac 1} {icopy 0 pr_probe dc 0 ac 0}}} {
+        error "probe missing before .ends: [lrange $lines $ends-2 $ends]"
     }
 }
 check "copy loop break leaves another cell's gate on pr" {
@@ -715,22 +718,37 @@ check "copy loop break leaves another cell's gate on pr" {
 }
 check "copy loop broken in the extracted netlist" {
     set lines [core_lines [copy_loop::break_loop [read_file [file join $cases copy_loop_extracted.spice]]]]
-    if {[lsearch -glob $lines "X240 pg pr_probe VDD pg *"] < 0} {
-        error "extracted follower not moved: $lines"
+    foreach {pattern what} {
+        "X240 pg pr_probe VDD pg *"  "the extracted follower"
+        "X94 pr_probe cm VSS sky130_fd_pr__res_high_po_1p41 *" "the extracted resistor"
+        "C0 pr_probe VSS 0.1f"  "the wire capacitance"
+        "C1 mr pr_probe 0.2f"   "the coupling capacitance"
+        "X16 sr vs pr sr *"     "the replica cascode, drain and source swapped"
+    } {
+        if {[lsearch -glob $lines $pattern] < 0} {
+            error "$what: $lines"
+        }
     }
-    if {[lsearch -exact $lines "C0 pr VSS 0.1f"] < 0} {
-        error "the wire capacitance left pr"
-    }
-}
-check "copy loop break fails with two gates on pr" {
-    set text [read_file [file join $cases copy_loop_core.spice]]
-    regsub {xfos   pg    ibcp} $text {xfos   pg    pr  } text
-    expect_error {copy_loop::break_loop $text} {2 transistors}
 }
 check "copy loop break fails with no gate on pr" {
     set text [read_file [file join $cases copy_loop_core.spice]]
     regsub {xfol   VDD   pr } $text {xfol   VDD   pq } text
-    expect_error {copy_loop::break_loop $text} {0 transistors}
+    expect_error {copy_loop::break_loop $text} {no transistor of core has its gate on pr}
+}
+check "copy loop break fails with nothing driving pr" {
+    set text [read_file [file join $cases copy_loop_extracted.spice]]
+    regsub {X16 sr vs pr sr} $text {X16 sr vs pq sr} text
+    expect_error {copy_loop::break_loop $text} {no transistor of core drives pr}
+}
+check "copy loop break fails on an element it does not read" {
+    set text [read_file [file join $cases copy_loop_core.spice]]
+    regsub {xqr    pr } $text "mqr    pr " text
+    expect_error {copy_loop::break_loop $text} {does not read: mqr}
+}
+check "copy loop break fails on a continuation line" {
+    set text [read_file [file join $cases copy_loop_core.spice]]
+    regsub {w=40    l=0.5} $text "w=40\n+ l=0.5" text
+    expect_error {copy_loop::break_loop $text} {continuation line}
 }
 check "copy loop break fails without the core" {
     expect_error {copy_loop::break_loop [read_file [file join $cases string_dac.sp]]} {no subcircuit core}

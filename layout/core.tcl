@@ -25,7 +25,7 @@ set devices {
     xnwc   nlvt   iw     nc     nw     VSS    10      1       1    nmos
     xnac   nlvt   a      nc     na     VSS    10      1       1    nmos
     xnpc   nlvt   pw     nc     np     VSS    10      1       1    nmos
-    xfos   nlvt   pg     ibcp   VSS    VSS    8       2       1    nmos
+    xfos   nlvt   pg     ibcp   VSS    VSS    2       2       1    nmos
     xenn   nlvt   enb    EN     VSS    VSS    0.42    0.5     1    nmos
     xoa    nlvt   a      enb    VSS    VSS    0.42    1       1    nmos
     xow    nlvt   iw     enb    VSS    VSS    0.42    1       1    nmos
@@ -34,6 +34,9 @@ set devices {
     xinp   nlvt   x1     vf     t      VSS    40      2       4    nmos
     xinn   nlvt   x2     vso    t      VSS    40      2       4    nmos
     xmir2  nlvt   g      y1     VSS    VSS    1       4       1    nmos
+    xccm4  mim    pr     -      pg     -      30      30      1    nmos
+    xccm5  mim    pr     -      pg     -      30      30      1    nmos
+    xccm6  mim    pr     -      pg     -      30      30      1    nmos
     xq1a   nlvt   vl     vs     s1     s1     8       4       1    loop
     xqr    nlvt   pr     vs     sr     sr     8       4       1    loop
     xq1b   nlvt   vl     vs     s1     s1     8       4       1    loop
@@ -81,8 +84,9 @@ set devices {
     xcoc   pfet   IOUT   VSS    ko     VDD    400     0.5     25   output
     xcrc   pfet   ret    VSS    kr     VDD    400     0.5     25   output
     xcrm   pfet   kr     g      vsr    vsr    400     0.25    25   output
-    xccm   mim    cm     -      pg     -      25      25      1    output
-    xrcm   rhigh  pr     -      cm     VSS    1.41    24.8    1    output
+    xccm1  mim    pr     -      pg     -      30      30      1    output
+    xccm2  mim    pr     -      pg     -      30      30      1    output
+    xccm3  mim    pr     -      pg     -      30      30      1    output
 }
 
 # unit arrays in common centroid, with a dummy unit at each end

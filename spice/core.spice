@@ -99,20 +99,27 @@ xkr    srd   vc    VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=24     l=0.5   ad=6
 * The copy is 1.8 percent short. That fixed share of the high-Ix
 * correction does not drift with temperature, unlike the trimmed drop.
 xfol   VDD   pr    pg    pg    sky130_fd_pr__nfet_01v8_lvt w=10    l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ level shift, lifts pr above the replica cascode
-xfos   pg    ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=8      l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58       $ 20 uA follower bias, keeps the copy gate pole above 500 kHz harmonics
+xfos   pg    ibcp  VSS   VSS   sky130_fd_pr__nfet_01v8_lvt w=2      l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58        $ 5 uA follower bias; a weak follower lets xccm take over pr from about 2 MHz
 xpra   mr    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=113.1  l=1.41  ad=32.8   as=32.8   pd=226.8  ps=226.8 nf=10 $ mirror unit, W/L 80 for a low VSG, 1.41 um long for matching
 xprc   pr    pc    mr    VDD   sky130_fd_pr__pfet_01v8     w=40    l=0.5  ad=11.6   as=11.6   pd=80.58  ps=80.58 nf=4 $ wide cascode for headroom at b3
 xpoa   mo    pg    VDD   VDD   sky130_fd_pr__pfet_01v8     w=119.9  l=1.41  ad=34.77  as=34.77  pd=240.4  ps=240.4 nf=10 $ mirror unit and 6.0 percent, in ten fingers as the unit
 xpoc   b3    pc    mo    VDD   sky130_fd_pr__pfet_01v8     w=42.4  l=0.5  ad=12.3   as=12.3   pd=85.38  ps=85.38 nf=4 $ xprc scaled as the copy, for equal VSD on the mirror pair
 
 * copy loop compensation
-* pr is the loop's one high-impedance node, and the follower's pole at pg
-* (330 um2 of copy gate on 20 uA) lies below the loop's crossing from mid
-* scale up. The network takes pr's signal past the follower above its zero.
-* pr and pg move together, so it carries no signal charge and the copy keeps
-* its speed near zero output, which a capacitor from pr to VDD did not.
-xrcm   pr    cm    VSS   sky130_fd_pr__res_high_po         w=1.41  l=24.8       $ 6 kOhm, zero near 21 MHz with xccm
-xccm   cm    pg    sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF; 1 pF with 5 kOhm lost the margin near 50 mV DC at ss_cold
+* pr is the loop's one high-impedance node, and the cascode's source mr, on
+* about as much capacitance, has its pole near the loop's crossing at every
+* copy current, because both follow the copy's gm. Capacitance from pr to
+* the copy gates moves with pr below the follower's corner, so it carries no
+* signal charge; above that corner the follower lets go of pg and pr sees the
+* capacitor in series with the copy gates, which brings the crossing well
+* below mr's pole. No resistor: with one, pr saw its own node again above the
+* network's zero, where the loop crossed.
+xccm1  pr    pg    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ six units of the kit's largest, 10.9 pF in all
+xccm2  pr    pg    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7 pF kept 53 degrees when cold, 10 pF 60
+xccm3  pr    pg    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ far above the 1.6 pF of copy gate, so pg still follows pr
+xccm4  pr    pg    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xccm5  pr    pg    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
+xccm6  pr    pg    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit
 
 * Iw diode and sinks
 xnwc   iw    nc    nw    VSS   sky130_fd_pr__nfet_01v8_lvt w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ cascode, equal VDS on the mains

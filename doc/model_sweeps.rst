@@ -14,9 +14,9 @@ Every figure here comes from the real-number model in Icarus, not from
 the transistors. The parameters at each corner are those that the model
 bench measured on the transistors with the extracted core:
 
-- tt: `model/issrim_tt.svh`, tt, model bench of signoff/issrim.toml, 2026-12-25.
-- ss_cold: `model/issrim_ss_cold.svh`, ss_cold, model bench of signoff/issrim.toml, 2026-12-25.
-- ff_hot: `model/issrim_ff_hot.svh`, ff_hot, model bench of signoff/issrim.toml, 2026-12-25.
+- tt: `model/issrim_tt.svh`, tt, model bench of signoff/issrim.toml, 2026-12-26.
+- ss_cold: `model/issrim_ss_cold.svh`, ss_cold, model bench of signoff/issrim.toml, 2026-12-26.
+- ff_hot: `model/issrim_ff_hot.svh`, ff_hot, model bench of signoff/issrim.toml, 2026-12-26.
 
 Each point starts from a DC input of equal RMS, runs the signal for
 500 us and averages whole periods over at least 100 us. The error is the
@@ -43,7 +43,7 @@ The table below gives every waveform at 250 mV peak.
      - sine 500 kHz
      - 1.41
      - 176.78
-     - +0.73
+     - +0.72
      - within
    * - tt
      - sine 35 kHz
@@ -61,43 +61,43 @@ The table below gives every waveform at 250 mV peak.
      - 3 tones, 40-120 kHz
      - 2.45
      - 102.06
-     - +5.84
+     - +5.86
      - beyond
    * - tt
      - 4 tones, 40-160 kHz
      - 2.83
      - 88.39
-     - +9.47
+     - +9.51
      - beyond
    * - tt
      - 6 tones, 40-240 kHz
      - 3.46
      - 72.17
-     - +15.19
+     - +15.25
      - beyond
    * - tt
      - 8 tones, 40-320 kHz
      - 4.00
      - 62.50
-     - +18.39
+     - +18.45
      - beyond
    * - tt
      - 12 tones, 40-480 kHz
      - 4.90
      - 51.03
-     - +21.34
+     - +21.39
      - beyond
    * - tt
      - 25 tones, 40-280 kHz
      - 7.07
      - 35.36
-     - +37.81
+     - +38.14
      - beyond
    * - tt
      - 47 tones, 40-500 kHz
      - 9.70
      - 25.79
-     - +49.77
+     - +50.08
      - beyond
    * - tt
      - pulses 5 us, 50 kHz
@@ -109,241 +109,241 @@ The table below gives every waveform at 250 mV peak.
      - pulses 2.5 us, 50 kHz
      - 2.01
      - 124.58
-     - +3.25
+     - +3.26
      - beyond
    * - tt
      - pulses 1.1 us, 50 kHz
      - 3.04
      - 82.29
-     - +13.05
+     - +13.10
      - beyond
    * - tt
      - pulses 0.4 us, 50 kHz
      - 5.11
      - 48.95
-     - +13.39
+     - +13.41
      - beyond
    * - tt
      - pulses 0.2 us, 50 kHz
      - 7.38
      - 33.85
-     - +13.80
+     - +13.89
      - beyond
    * - tt
      - pulses 0.1 us, 50 kHz
      - 10.95
      - 22.83
-     - -0.84
+     - -0.67
      - within
    * - tt
      - multicarrier, 36 carriers, seed 1
      - 3.02
      - 82.77
-     - +6.53
+     - +6.56
      - beyond
    * - ss_cold
      - sine 500 kHz
      - 1.41
      - 176.78
-     - +0.52
+     - +0.51
      - within
    * - ss_cold
      - sine 35 kHz
      - 1.41
      - 176.78
-     - +1.05
+     - +1.04
      - within
    * - ss_cold
      - 2 tones, 40-80 kHz
      - 2.00
      - 125.00
-     - +2.69
+     - +2.67
      - within
    * - ss_cold
      - 3 tones, 40-120 kHz
      - 2.45
      - 102.06
-     - +6.81
+     - +6.76
      - beyond
    * - ss_cold
      - 4 tones, 40-160 kHz
      - 2.83
      - 88.39
-     - +10.78
+     - +10.71
      - beyond
    * - ss_cold
      - 6 tones, 40-240 kHz
      - 3.46
      - 72.17
-     - +16.88
+     - +16.81
      - beyond
    * - ss_cold
      - 8 tones, 40-320 kHz
      - 4.00
      - 62.50
-     - +20.51
+     - +20.44
      - beyond
    * - ss_cold
      - 12 tones, 40-480 kHz
      - 4.90
      - 51.03
-     - +23.46
+     - +23.39
      - beyond
    * - ss_cold
      - 25 tones, 40-280 kHz
      - 7.07
      - 35.36
-     - +42.42
+     - +41.83
      - beyond
    * - ss_cold
      - 47 tones, 40-500 kHz
      - 9.70
      - 25.79
-     - +53.34
+     - +52.84
      - beyond
    * - ss_cold
      - pulses 5 us, 50 kHz
      - 1.42
      - 176.48
-     - +0.98
+     - +0.97
      - within
    * - ss_cold
      - pulses 2.5 us, 50 kHz
      - 2.01
      - 124.58
-     - +3.68
+     - +3.66
      - within
    * - ss_cold
      - pulses 1.1 us, 50 kHz
      - 3.04
      - 82.29
-     - +15.00
+     - +14.99
      - beyond
    * - ss_cold
      - pulses 0.4 us, 50 kHz
      - 5.11
      - 48.95
-     - +16.10
+     - +16.03
      - beyond
    * - ss_cold
      - pulses 0.2 us, 50 kHz
      - 7.38
      - 33.85
-     - +15.40
+     - +15.38
      - beyond
    * - ss_cold
      - pulses 0.1 us, 50 kHz
      - 10.95
      - 22.83
-     - +7.36
+     - +7.44
      - beyond
    * - ss_cold
      - multicarrier, 36 carriers, seed 1
      - 3.02
      - 82.77
-     - +7.03
+     - +7.02
      - beyond
    * - ff_hot
      - sine 500 kHz
      - 1.41
      - 176.78
-     - +0.57
+     - +0.60
      - within
    * - ff_hot
      - sine 35 kHz
      - 1.41
      - 176.78
-     - +0.66
+     - +0.69
      - within
    * - ff_hot
      - 2 tones, 40-80 kHz
      - 2.00
      - 125.00
-     - +1.63
+     - +1.70
      - within
    * - ff_hot
      - 3 tones, 40-120 kHz
      - 2.45
      - 102.06
-     - +3.55
+     - +3.67
      - within
    * - ff_hot
      - 4 tones, 40-160 kHz
      - 2.83
      - 88.39
-     - +6.33
+     - +6.49
      - beyond
    * - ff_hot
      - 6 tones, 40-240 kHz
      - 3.46
      - 72.17
-     - +10.90
+     - +11.13
      - beyond
    * - ff_hot
      - 8 tones, 40-320 kHz
      - 4.00
      - 62.50
-     - +13.07
+     - +13.32
      - beyond
    * - ff_hot
      - 12 tones, 40-480 kHz
      - 4.90
      - 51.03
-     - +14.69
+     - +14.97
      - beyond
    * - ff_hot
      - 25 tones, 40-280 kHz
      - 7.07
      - 35.36
-     - +20.83
+     - +21.26
      - beyond
    * - ff_hot
      - 47 tones, 40-500 kHz
      - 9.70
      - 25.79
-     - +25.93
+     - +26.40
      - beyond
    * - ff_hot
      - pulses 5 us, 50 kHz
      - 1.42
      - 176.48
-     - +0.75
+     - +0.81
      - within
    * - ff_hot
      - pulses 2.5 us, 50 kHz
      - 2.01
      - 124.58
-     - +2.17
+     - +2.30
      - within
    * - ff_hot
      - pulses 1.1 us, 50 kHz
      - 3.04
      - 82.29
-     - +9.12
+     - +9.36
      - beyond
    * - ff_hot
      - pulses 0.4 us, 50 kHz
      - 5.11
      - 48.95
-     - +6.18
+     - +6.44
      - beyond
    * - ff_hot
      - pulses 0.2 us, 50 kHz
      - 7.38
      - 33.85
-     - +2.97
+     - +3.26
      - within
    * - ff_hot
      - pulses 0.1 us, 50 kHz
      - 10.95
      - 22.83
-     - -6.09
+     - -5.75
      - beyond
    * - ff_hot
      - multicarrier, 36 carriers, seed 1
      - 3.02
      - 82.77
-     - +5.36
+     - +5.48
      - beyond
 
 3 Dynamic range
@@ -363,128 +363,128 @@ The table below gives sines from 2.5 to 250 mV peak at 35, 100 and 500 kHz.
    * - tt
      - 35
      - 2.5
-     - 0.0693
-     - -1.56
+     - 0.0616
+     - -3.23
      - beyond
    * - tt
      - 35
      - 5
-     - 0.1364
-     - +1.24
+     - 0.1357
+     - +1.20
      - beyond
    * - tt
      - 35
      - 10
-     - 0.3301
-     - +15.97
+     - 0.3294
+     - +16.07
      - beyond
    * - tt
      - 35
      - 25
-     - 0.8929
-     - +22.16
+     - 0.8926
+     - +22.45
      - beyond
    * - tt
      - 35
      - 50
-     - 1.5429
-     - +5.66
+     - 1.5415
+     - +5.73
      - beyond
    * - tt
      - 35
      - 100
-     - 3.0030
-     - +3.73
+     - 3.0019
+     - +3.76
      - beyond
    * - tt
      - 35
      - 250
-     - 7.1478
+     - 7.1473
      - +1.04
      - within
    * - tt
      - 100
      - 2.5
-     - 0.0690
-     - -1.93
+     - 0.0585
+     - -8.10
      - beyond
    * - tt
      - 100
      - 5
-     - 0.1315
-     - -2.34
+     - 0.1309
+     - -2.39
      - beyond
    * - tt
      - 100
      - 10
      - 0.3246
-     - +14.05
+     - +14.39
      - beyond
    * - tt
      - 100
      - 25
-     - 0.8870
-     - +21.35
+     - 0.8868
+     - +21.65
      - beyond
    * - tt
      - 100
      - 50
-     - 1.5382
-     - +5.33
+     - 1.5368
+     - +5.41
      - beyond
    * - tt
      - 100
      - 100
-     - 2.9982
-     - +3.56
+     - 2.9970
+     - +3.59
      - beyond
    * - tt
      - 100
      - 250
-     - 7.1453
+     - 7.1447
      - +1.01
      - within
    * - tt
      - 500
      - 2.5
-     - 0.0456
-     - -35.13
+     - 0.0451
+     - -29.17
      - beyond
    * - tt
      - 500
      - 5
-     - 0.0981
-     - -27.16
+     - 0.0977
+     - -27.18
      - beyond
    * - tt
      - 500
      - 10
-     - 0.2675
-     - -6.03
+     - 0.2674
+     - -5.76
      - beyond
    * - tt
      - 500
      - 25
-     - 0.8686
-     - +18.84
+     - 0.8685
+     - +19.13
      - beyond
    * - tt
      - 500
      - 50
-     - 1.5149
-     - +3.74
+     - 1.5136
+     - +3.81
      - beyond
    * - tt
      - 500
      - 100
-     - 2.9771
-     - +2.83
+     - 2.9759
+     - +2.86
      - within
    * - tt
      - 500
      - 250
-     - 7.1254
-     - +0.73
+     - 7.1248
+     - +0.72
      - within
    * - ss_cold
      - 35
@@ -495,8 +495,8 @@ The table below gives sines from 2.5 to 250 mV peak at 35, 100 and 500 kHz.
    * - ss_cold
      - 35
      - 5
-     - 0.9744
-     - -0.04
+     - 0.9741
+     - -0.07
      - within
    * - ss_cold
      - 35
@@ -507,32 +507,32 @@ The table below gives sines from 2.5 to 250 mV peak at 35, 100 and 500 kHz.
    * - ss_cold
      - 35
      - 25
-     - 0.9736
-     - +37.19
+     - 0.9737
+     - +37.34
      - beyond
    * - ss_cold
      - 35
      - 50
-     - 1.4819
-     - +5.85
+     - 1.4817
+     - +5.86
      - beyond
    * - ss_cold
      - 35
      - 100
-     - 2.8621
-     - +3.87
+     - 2.8616
+     - +3.86
      - within
    * - ss_cold
      - 35
      - 250
-     - 6.7573
-     - +1.05
+     - 6.7564
+     - +1.04
      - within
    * - ss_cold
      - 100
      - 2.5
      - 0.9670
-     - -0.23
+     - -0.22
      - within
    * - ss_cold
      - 100
@@ -550,30 +550,30 @@ The table below gives sines from 2.5 to 250 mV peak at 35, 100 and 500 kHz.
      - 100
      - 25
      - 0.9733
-     - +37.14
+     - +37.29
      - beyond
    * - ss_cold
      - 100
      - 50
-     - 1.4761
-     - +5.43
+     - 1.4759
+     - +5.45
      - beyond
    * - ss_cold
      - 100
      - 100
-     - 2.8561
+     - 2.8559
      - +3.65
      - within
    * - ss_cold
      - 100
      - 250
-     - 6.7534
+     - 6.7529
      - +0.99
      - within
    * - ss_cold
      - 500
      - 2.5
-     - 0.9539
+     - 0.9538
      - -1.58
      - within
    * - ss_cold
@@ -592,149 +592,149 @@ The table below gives sines from 2.5 to 250 mV peak at 35, 100 and 500 kHz.
      - 500
      - 25
      - 0.9749
-     - +37.37
+     - +37.52
      - beyond
    * - ss_cold
      - 500
      - 50
-     - 1.4328
-     - +2.34
+     - 1.4325
+     - +2.35
      - within
    * - ss_cold
      - 500
      - 100
-     - 2.8190
+     - 2.8187
      - +2.31
      - within
    * - ss_cold
      - 500
      - 250
-     - 6.7213
-     - +0.52
+     - 6.7210
+     - +0.51
      - within
    * - ff_hot
      - 35
      - 2.5
-     - 0.1789
-     - +4.70
-     - within
+     - 0.1722
+     - +66.20
+     - beyond
    * - ff_hot
      - 35
      - 5
-     - 0.3935
-     - +12.79
+     - 0.1797
+     - +5.06
      - beyond
    * - ff_hot
      - 35
      - 10
-     - 0.4628
-     - -0.34
-     - within
+     - 0.3936
+     - +23.70
+     - beyond
    * - ff_hot
      - 35
      - 25
      - 0.9325
-     - +17.52
+     - +18.01
      - beyond
    * - ff_hot
      - 35
      - 50
-     - 1.6497
-     - +5.07
+     - 1.6447
+     - +5.10
      - beyond
    * - ff_hot
      - 35
      - 100
-     - 3.2029
-     - +3.33
+     - 3.1972
+     - +3.39
      - within
    * - ff_hot
      - 35
      - 250
-     - 7.5993
-     - +0.66
+     - 7.5968
+     - +0.69
      - within
    * - ff_hot
      - 100
      - 2.5
-     - 0.1716
-     - +0.39
-     - within
-   * - ff_hot
-     - 100
-     - 5
-     - 0.3881
-     - +11.26
+     - 0.1696
+     - +63.67
      - beyond
    * - ff_hot
      - 100
-     - 10
-     - 0.4606
-     - -0.81
+     - 5
+     - 0.1771
+     - +3.55
      - within
    * - ff_hot
      - 100
+     - 10
+     - 0.3911
+     - +22.93
+     - beyond
+   * - ff_hot
+     - 100
      - 25
-     - 0.9279
-     - +16.94
+     - 0.9277
+     - +17.41
      - beyond
    * - ff_hot
      - 100
      - 50
-     - 1.6484
-     - +4.99
+     - 1.6433
+     - +5.01
      - beyond
    * - ff_hot
      - 100
      - 100
-     - 3.2023
-     - +3.32
+     - 3.1966
+     - +3.37
      - within
    * - ff_hot
      - 100
      - 250
-     - 7.5993
-     - +0.66
+     - 7.5967
+     - +0.69
      - within
    * - ff_hot
      - 500
      - 2.5
-     - 0.1709
-     - +0.00
-     - within
+     - 0.1282
+     - +23.75
+     - beyond
    * - ff_hot
      - 500
      - 5
-     - 0.3530
-     - +1.18
+     - 0.1710
+     - -0.02
      - within
    * - ff_hot
      - 500
      - 10
-     - 0.4552
-     - -1.98
-     - within
+     - 0.3740
+     - +17.54
+     - beyond
    * - ff_hot
      - 500
      - 25
-     - 0.9208
-     - +16.04
+     - 0.9206
+     - +16.51
      - beyond
    * - ff_hot
      - 500
      - 50
-     - 1.6402
-     - +4.47
+     - 1.6351
+     - +4.48
      - within
    * - ff_hot
      - 500
      - 100
-     - 3.1946
-     - +3.07
+     - 3.1888
+     - +3.12
      - within
    * - ff_hot
      - 500
      - 250
-     - 7.5925
-     - +0.57
+     - 7.5899
+     - +0.60
      - within

@@ -29,9 +29,9 @@ namespace eval model {
 
     # Start-up from the EN pin with 25 mV at 50 kHz, whole circuit under its
     # logic at reset codes 20 and 0, extracted core, from signoff sim
-    # signoff/issrim.toml startup at each corner of 2026-12-25. The model's
+    # signoff/issrim.toml startup at each corner of 2026-12-26. The model's
     # start delay is fitted to these.
-    variable startup_us {tt 268.3 ss_cold 328.6 ff_hot 187.9}
+    variable startup_us {tt 279.2 ss_cold 309.0 ff_hot 189.4}
 
     # model step and the Icarus sources
     variable step_ns 5.0

@@ -60,7 +60,11 @@ proc main {arguments} {
     switch -- $bench {
         core_error {
             set figures [converter::core_error $folder $header $netlist $temp $vdd]
-            converter::print $figures {err_max_ua code residual_ua step_max_ua err_untrimmed_ua repeat_na}
+            set names {err_max_ua code residual_ua step_max_ua err_untrimmed_ua repeat_na tie_code err_at_code_ua}
+            if {[dict get $figures tie_code] >= 0} {
+                lappend names err_at_tie_ua
+            }
+            converter::print $figures $names
         }
         rms {
             set figures [converter::rms $folder $header $netlist $temp $vdd 500k 0.25]

@@ -13,6 +13,9 @@ namespace eval converter {
     variable trim_vdd 1.8
     variable iw_test_ua 10.0
     variable ix_trim_ua 15.0
+    # two codes whose trim point residuals straddle zero this close to equal
+    # distance are a tie that no tester resolves, so both are judged
+    variable tie_ua 0.001
     variable sweep_ua {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
     # offset null at full scale, the RMS of a 250 mV peak sine
     variable null_dc_v 0.1767767
@@ -177,18 +180,47 @@ proc converter::residual_at {sessionName code} {
     return [expr {[converter::test_point session $ix_trim_ua] - $ix_trim_ua * $ix_trim_ua / $iw_test_ua}]
 }
 
-# largest change of the trim point residual between the code found and its neighbours
-proc converter::trim_step {sessionName code residual} {
+# trim point residuals of the found code's neighbours inside the range, as a
+# dict of code and residual
+proc converter::neighbour_residuals {sessionName code} {
     upvar 1 $sessionName session
-    set step 0.0
+    set residuals [dict create]
     foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
         if {$neighbour < 0 || $neighbour >= (1 << $trim::bits)} {
             continue
         }
-        set step [expr {max($step, abs([converter::residual_at session $neighbour] - $residual))}]
+        dict set residuals $neighbour [converter::residual_at session $neighbour]
     }
     converter::set_code session $code
+    return $residuals
+}
+
+# largest change of the trim point residual between the code found and its neighbours
+proc converter::trim_step {residual residuals} {
+    set step 0.0
+    dict for {neighbour other} $residuals {
+        set step [expr {max($step, abs($other - $residual))}]
+    }
     return $step
+}
+
+# the neighbour on the other side of zero whose residual lies within tie_ua
+# of the found code's distance from zero, or -1 where there is none
+proc converter::tie_code {residual residuals} {
+    variable tie_ua
+    set tie -1
+    set best ""
+    dict for {neighbour other} $residuals {
+        if {($other < 0.0) == ($residual < 0.0)} {
+            continue
+        }
+        set apart [expr {abs(abs($other) - abs($residual))}]
+        if {$apart <= $tie_ua && ($best eq "" || $apart < $best)} {
+            set tie $neighbour
+            set best $apart
+        }
+    }
+    return $tie
 }
 
 # one production search at 27 C and 1.8 V, its code then applied
@@ -245,7 +277,9 @@ proc converter::start {folder header netlist {tones 500k} {peak 0.25}} {
     return $session
 }
 
-# core error bench: trim, sweep at the corner, repeat the trim point
+# core error bench: trim, sweep at the corner, repeat the trim point; where
+# the trim point ties between two codes, the sweep runs at both and the
+# worse one counts
 proc converter::core_error {folder header netlist temp vdd} {
     variable sweep_ua
     variable iw_test_ua
@@ -257,10 +291,18 @@ proc converter::core_error {folder header netlist temp vdd} {
         lassign [converter::trim session] code residual
         dict set figures code $code
         dict set figures residual_ua [expr {abs($residual)}]
-        dict set figures step_max_ua [converter::trim_step session $code $residual]
+        set residuals [converter::neighbour_residuals session $code]
+        dict set figures step_max_ua [converter::trim_step $residual $residuals]
+        set tie [converter::tie_code $residual $residuals]
+        dict set figures tie_code $tie
         puts stderr [format "trim point at code 16: %+.4f uA" [converter::residual_at session 16]]
+        converter::set_code session $code
 
-        foreach {name sweep_code} [list err_max_ua $code err_untrimmed_ua 16] {
+        set sweeps [list err_at_code_ua $code err_untrimmed_ua 16]
+        if {$tie >= 0} {
+            lappend sweeps err_at_tie_ua $tie
+        }
+        foreach {name sweep_code} $sweeps {
             converter::set_code session $sweep_code
             converter::condition session $temp $vdd
             converter::set_test session 1
@@ -274,7 +316,13 @@ proc converter::core_error {folder header netlist temp vdd} {
             dict set figures $name [measure::core_error $sweep_ua $outputs $iw_test_ua]
             converter::condition session $trim_temp $trim_vdd
         }
+        set worst [dict get $figures err_at_code_ua]
+        if {$tie >= 0} {
+            set worst [expr {max($worst, [dict get $figures err_at_tie_ua])}]
+        }
+        dict set figures err_max_ua $worst
 
+        converter::set_code session $code
         converter::set_test session 1
         set again [converter::residual_at session $code]
         dict set figures repeat_na [expr {abs($again - $residual) * 1000.0}]

@@ -318,6 +318,30 @@ check "core error catches a factor of 2 in Iw" {
 check "core error rejects unequal lists" {
     expect_error {measure::core_error {1 2} {0.1} 10.0} {equal}
 }
+check "trim tie: the neighbour across zero within 1 nA is judged too" {
+    # 22.44538 and 22.55484 uA at codes 1 and 2: -54.62 and +54.84 nA
+    if {[converter::tie_code -0.05462 {0 -0.2 2 0.05484}] != 2} {
+        error "tie at code 2 not found"
+    }
+}
+check "trim tie: 2 nA apart is no tie" {
+    if {[converter::tie_code -0.05462 {0 -0.2 2 0.05662}] != -1} {
+        error "a tie found 2 nA apart"
+    }
+}
+check "trim tie: a neighbour on the same side of zero is no tie" {
+    if {[converter::tie_code 0.0500 {4 0.0502 6 0.30}] != -1} {
+        error "a tie found on the same side"
+    }
+}
+check "trim tie: none at the end of the range with one neighbour" {
+    if {[converter::tie_code 0.0500 {30 -0.2}] != -1} {
+        error "a tie found"
+    }
+}
+check "trim step: the larger change to a neighbour" {
+    expect_equal [converter::trim_step 0.01 {4 -0.09 6 0.13}] 0.12 1e-12
+}
 check "RMS error takes the worse polarity, positive worse" {
     expect_equal [measure::rms_error 7.0 7.2 7.07] [expr {0.2 / 7.2 * 100}] 1e-9
 }

@@ -27,9 +27,12 @@ equal RMS give the same output.
 
 A half-size replica of the output device carries Iout/2, and a pfet mirror
 driven through a follower returns that current to the loop. This local loop
-is compensated by a series RC from the replica's drain to the copy gates,
-past the follower, so that it stays stable from a 12.5 mV input to the core's
-clip while the copy keeps up with the 1 MHz content of a 500 kHz input.
+is compensated by 10.9 pF from the replica's drain to the copy gates, past a
+5 uA follower. The capacitor moves with the drain below the follower's corner,
+so it carries no signal charge and the copy keeps up with the 1 MHz content
+of a 500 kHz input; above that corner it holds the loop's crossing well below
+the pole of the copy cascode's source, from a 12.5 mV input to the core's
+clip.
 
 Moderate inversion and short-channel effects bend the loop away from square
 law. Fixed corrections take out most of the error at low Ix, and trimmed nfet
@@ -222,7 +225,7 @@ Its behaviour is as follows.
   charged vf reads high.
 - READY rises 6,400 cycles (400 us) after EN rises and falls with EN. The
   count is the most the specification allows; the worst start-up measured on
-  the whole circuit is 359.4 us, at ss, 85 C and 1.98 V (section 4.2).
+  the whole circuit is 359.0 us, at ss, 85 C and 1.98 V (section 4.2).
 - EN follows the request while TEST is high, because the trim runs with the
   macro enabled, and READY stays low. A fall of TEST is a disable: EN falls
   with it, the off timer runs, and EN rises again after it.
@@ -239,7 +242,7 @@ with the kit's stock OpenROAD flow (section 5).
 =================
 
 The figures below come from ``signoff run signoff/issrim.toml`` of
-2026-12-25 on the present circuit, with the core simulated from its extracted
+2026-12-26 on the present circuit, with the core simulated from its extracted
 layout and the other cells from their schematics. The runs cover the three
 corners tt (27 C, 1.8 V), ss_cold (-20 C, 1.62 V, resistors and capacitors
 high) and ff_hot (85 C, 1.98 V, resistors and capacitors low). The trim code
@@ -258,57 +261,57 @@ runs.
      - Limit
      - Status
    * - Core error after trim, Ix 1 to 15 uA, Iw 10 uA (uA)
-     - 0.088
-     - 0.148
-     - 0.141
+     - 0.147
+     - 0.152
+     - 0.146
      - 0.3
      - met
    * - RMS error, 500 kHz sine, 250 mV peak (%)
-     - 0.41
-     - 0.58
-     - 0.63
+     - 0.13
+     - 0.40
+     - 0.38
      - 3 at tt, 5
      - met
    * - RMS error, 35 kHz sine, 250 mV peak (%)
-     - 0.41
-     - 0.35
-     - 0.24
+     - 0.42
+     - 0.36
+     - 0.27
      - 3 at tt, 5
      - met
    * - IOUT, 500 kHz sine, 250 mV peak (uA)
-     - 7.05
-     - 6.65
-     - 7.51
+     - 7.07
+     - 6.66
+     - 7.52
      - none
      - printed
    * - Start-up from the EN pin to 5% of the settled final value, 25 mV 50 kHz input, logic in the loop (us)
-     - 268.3
-     - 328.6
-     - 187.9
+     - 279.2
+     - 309.0
+     - 189.4
      - 400
      - met
    * - Start-up final value, drift between the last two 200 us windows (%)
-     - 0.0035
-     - 0.0014
-     - 0.0010
+     - 0.0016
+     - 0.0001
+     - 0.0026
      - 0.25
      - met
    * - Output error from its final value when READY rises (%)
-     - 1.03
-     - 2.27
-     - 0.38
+     - 1.27
+     - 1.96
+     - 0.48
      - 5
      - met
    * - Start-up, worst of 1.62 and 1.98 V at -20 and 85 C (us)
-     - 288.9
-     - 359.4
-     - 228.2
+     - 278.8
+     - 359.0
+     - 218.7
      - 400
      - met
    * - Output error when READY rises, worst of the same four ends (%)
-     - 1.24
-     - 3.40
-     - 0.38
+     - 1.19
+     - 3.35
+     - 0.48
      - 5
      - met
    * - Start kick on the Iw return, EN to its end, least and most of the four ends (us)
@@ -326,13 +329,19 @@ runs.
    * - Averaging-loop phase margin at 125 mV DC (deg)
      - 155.1
      - 154.3
-     - 156.6
+     - 156.4
      - 55
      - met
-   * - Iout/2 copy loop phase margin, least over 12.5 to 250 mV DC and TEST (deg)
-     - 61.9
-     - 52.5
-     - 67.7
+   * - Iout/2 copy loop phase margin, opened at pr, least over 12.5 to 250 mV DC and TEST (deg)
+     - 73.9
+     - 69.2
+     - 82.5
+     - 45
+     - met
+   * - Iout/2 copy loop phase margin as above, least of 1.62 and 1.98 V at -20 and 85 C (deg)
+     - 66.8
+     - 68.6
+     - 63.5
      - 45
      - met
    * - Ring at pr 1 us after a 1 uA, 2 ns IXT kick at the trim point (% of the kick's swing)
@@ -360,27 +369,27 @@ runs.
      - 20
      - met
    * - Supply current, full-scale input (uA)
-     - 225.5
-     - 221.3
-     - 230.2
+     - 207.7
+     - 202.3
+     - 213.5
      - 270 at tt
      - met
    * - Supply current, EN low (uA)
      - 0.0007
      - 0.0005
-     - 0.0048
+     - 0.0047
      - 1
      - met
    * - RMS error, 500 kHz sine, 25 mV peak (%)
-     - 12.2
-     - 17.9
-     - 7.3
+     - 12.8
+     - 18.8
+     - 7.8
      - 3 at tt, 5
      - missed
    * - RMS error, twelve in-phase tones, 250 mV peak (%)
-     - 12.5
+     - 12.7
      - 14.9
-     - 7.4
+     - 7.6
      - 5
      - missed
    * - Filter pole (Hz)
@@ -390,17 +399,21 @@ runs.
      - 800 to 970 at tt, 650 to 1250
      - met
    * - Model against transistors, 500 kHz sine, 250 mV peak (% of reading)
-     - 1.14
-     - 1.10
-     - 1.16
+     - 0.84
+     - 0.91
+     - 0.95
      - 1.5
      - met
 
 The two amplifier margins come from decks that build the broken loop from the
 cells' own subcircuits, so they are schematic figures. The copy loop's margin
-is taken on the extracted core, broken at the follower's gate in a copy of its
-netlist, as the least over five DC inputs from 12.5 to 250 mV and TEST at Iw
-10 uA with Ix 15 and 22 uA. Its ring row kicks IXT at the trim point and reads
+is taken on the extracted core, opened at pr in a copy of its netlist, where
+every path of the loop passes: all that hangs on pr but the channels of the
+replica cascode and the copy cascode (the follower's gate, the compensation
+capacitor, wire and coupling capacitance) moves to the probe's load side. It
+is the least over five DC inputs from 12.5 to 250 mV and TEST at Iw 10 uA
+with Ix 15 and 22 uA, at each corner and at both supply and both temperature
+ends with that corner's transistors and passives. Its ring row kicks IXT at the trim point and reads
 pr from 1 to 1.2 us later at 0.1 ns steps. The averaging loop's gain at DC
 is slightly above one, because a fixed share of Iw is taken from the output
 device's current, so the loop gain is 0.75 to 0.91 dB at DC and crosses unity
@@ -411,16 +424,20 @@ between 347 and 482 Hz, where its margin is measured.
 
 .. figure:: plots/core_error.png
 
-   Core error after trim against Ix at Iw = 10 uA, one curve a corner, from
-   the core_error runs of ``signoff run signoff/issrim.toml`` of 2026-12-25
-   (extracted core), drawn by ``make plots``.
+   Core error after trim against Ix at Iw = 10 uA, one curve a corner at the
+   code the search found, from the core_error runs of ``signoff run
+   signoff/issrim.toml`` of 2026-12-26 (extracted core), drawn by ``make
+   plots``. The tie code 21 at tt is not drawn; its figure is in the table.
 
 The table below gives the core error over Ix of 1 to 15 uA at Iw = 10 uA
 before trim (at the middle code 16) and after it, with the largest step of
 IOUT per code near the code found. The figures come from the core_error runs
 of the same sign-off on the extracted core, at each corner and in a
-fixed-seed mismatch run of 20 samples at tt, where every sample is trimmed at
-27 C and 1.8 V.
+fixed-seed mismatch run of 20 samples at tt, where each sample is trimmed at
+27 C and 1.8 V. Where the two codes that bracket 22.5 uA at the trim point lie
+within 1 nA of equal distance, no tester can tell them apart, so the bench
+sweeps both and the worse counts. The nominal part at tt is such a tie, between
+codes 20 and 21.
 
 .. list-table::
    :header-rows: 1
@@ -430,38 +447,41 @@ fixed-seed mismatch run of 20 samples at tt, where every sample is trimmed at
      - tt
      - ss_cold
      - ff_hot
-     - 20 mismatch samples, tt
+     - 19 of 20 mismatch samples, tt
    * - Core error at code 16, untrimmed (uA)
-     - 0.500
-     - 0.779
-     - 0.465
-     - 0.141 to 1.60
+     - 0.503
+     - 0.782
+     - 0.470
+     - 0.108 to 1.56
    * - Core error after trim (uA)
-     - 0.088
-     - 0.148
-     - 0.141
-     - 0.085 to 0.580
+     - 0.147 (0.086 at code 20)
+     - 0.152
+     - 0.146
+     - 0.098 to 0.374
    * - Trim code found
+     - 20, tie with 21
      - 20
      - 20
-     - 20
-     - 1 to 25
+     - 13 to 28
    * - Largest step of IOUT per code near that code (uA)
      - 0.112
      - 0.122
      - 0.096
-     - 0.098 to 0.162
+     - 0.097 to 0.133
 
-Before trim, IOUT at the trim point (Ix = 15 uA) at code 16 spreads over the
-20 samples with a mean of -0.26 uA and a sigma of 0.61 uA about 22.5 uA, from
--0.94 to +1.60 uA. Sample 10 trims at code 1, next to the bottom of the range,
-and keeps 0.580 uA against 0.6 uA. The fixed-seed samples are drawn over the
-whole netlist, so any device added to a cell draws them anew. On the draw
-before the start kick was added to the bias cell, one sample lay beyond the
-top of the range and the mismatch rows stood open (design notes 4.25), so
-the pass belongs to this draw and shows no margin of the design. The
-largest contributors, each varied alone on the schematic with the drawn
-fingers, are the loop units and the Iout/2 copies, then the Iw mirrors.
+The core error row of the mismatch run fails. Sample 1 of the 20 is 0.131 uA
+short of 22.5 uA at code 31, the top of the range, so it cannot be trimmed and
+has no figure; the table gives the other 19, none of which sits at a tie.
+Before trim, IOUT at the trim point at code 16 spreads over those 19 with a
+mean of -0.72 uA and a sigma of 0.59 uA about 22.5 uA, from -1.56 to
++0.30 uA. The trimmed degeneration can only lower IOUT, so a sample that is
+short at the top of the range stays short. The fixed-seed samples are drawn
+over the whole netlist, so any device added to a cell draws them anew: on the
+draw before the copy loop's compensation every sample trimmed, but one sat at
+a tie between codes 1 and 2 and kept 0.613 uA against 0.6 uA at code 2
+(design notes 4.25). The largest contributors, each varied alone on the
+schematic with the drawn fingers, are the loop units and the Iout/2 copies,
+then the Iw mirrors.
 
 4.2 Start-up
 ------------
@@ -481,7 +501,7 @@ EN_REQ rises, so the off timer has run out. Figures are timed from the EN
 pin. The final value is the mean over the last 200 us of a record that runs
 1.5 ms past EN, and its drift is the change from the 200 us before. The table
 below gives the figures at each corner (startup runs of ``signoff sim
-signoff/issrim.toml startup`` of 2026-12-25, extracted core).
+signoff/issrim.toml startup`` of 2026-12-26, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -492,31 +512,31 @@ signoff/issrim.toml startup`` of 2026-12-25, extracted core).
      - ss_cold
      - ff_hot
    * - EN to within 5% of the final value (us)
-     - 268.3
-     - 328.6
-     - 187.9
+     - 279.2
+     - 309.0
+     - 189.4
    * - Final value (uA)
-     - 0.7534
-     - 0.7300
-     - 0.8233
+     - 0.7516
+     - 0.7302
+     - 0.8195
    * - Drift of the final value (%)
-     - 0.0035
-     - 0.0014
-     - 0.0010
+     - 0.0016
+     - 0.0001
+     - 0.0026
    * - EN to READY (us)
-     - 400.00
+     - 400.01
      - 400.01
      - 400.01
    * - Error from the final value when READY rises (%)
-     - 1.03
-     - 2.27
-     - 0.38
+     - 1.27
+     - 1.96
+     - 0.48
 
 The corners pair each process with one supply and temperature end, so the
 start-up rows also run each corner's transistors and passives at 1.62 and
 1.98 V at -20 and 85 C. The table below gives those figures (startup runs of
 the startup_supply_temp rows, ``signoff sim signoff/issrim.toml startup`` of
-2026-12-25, extracted core).
+2026-12-26, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -531,75 +551,75 @@ the startup_supply_temp rows, ``signoff sim signoff/issrim.toml startup`` of
    * - tt, typical
      - -20
      - 1.62
-     - 269.3
-     - 0.97
-     - 0.7934
+     - 258.6
+     - 0.89
+     - 0.7935
    * - tt, typical
      - -20
      - 1.98
-     - 288.9
-     - 1.20
-     - 0.7928
+     - 278.8
+     - 1.12
+     - 0.7929
    * - tt, typical
      - 85
      - 1.62
-     - 268.8
-     - 1.20
-     - 0.7168
+     - 248.5
+     - 1.06
+     - 0.7126
    * - tt, typical
      - 85
      - 1.98
-     - 269.1
-     - 1.24
-     - 0.7288
+     - 259.0
+     - 1.19
+     - 0.7246
    * - ss, high (ss_cold)
      - -20
      - 1.62
-     - 328.6
-     - 2.27
-     - 0.7300
+     - 309.0
+     - 1.96
+     - 0.7302
    * - ss, high
      - -20
      - 1.98
-     - 358.7
+     - 348.5
+     - 2.77
+     - 0.7202
+   * - ss, high
+     - 85
+     - 1.62
+     - 349.0
      - 3.07
-     - 0.7200
-   * - ss, high
-     - 85
-     - 1.62
-     - 348.8
-     - 3.01
-     - 0.6523
+     - 0.6476
    * - ss, high
      - 85
      - 1.98
-     - 359.4
-     - 3.40
-     - 0.6609
+     - 359.0
+     - 3.35
+     - 0.6560
    * - ff, low
      - -20
      - 1.62
-     - 218.8
-     - 0.28
-     - 0.8826
+     - 209.0
+     - 0.32
+     - 0.8828
    * - ff, low
      - -20
      - 1.98
-     - 228.2
-     - 0.30
-     - 0.8924
+     - 218.7
+     - 0.34
+     - 0.8926
    * - ff, low
      - 85
      - 1.62
      - 179.1
-     - 0.38
-     - 0.8050
+     - 0.46
+     - 0.8012
    * - ff, low (ff_hot)
      - 85
      - 1.98
-     - 187.9
-     - 0.38
-     - 0.8233
+     - 189.4
+     - 0.48
+     - 0.8195
 
 At EN the Iw mirror starts from VSS, so the core meets Iw near zero and runs
 at its clip. The start kick (section 3.1) holds Iw up for 3.9 to 5.7 us while
@@ -609,18 +629,18 @@ comes. At 25 mV the output then peaks within about 20 us at 1.4 to 1.9 times
 its final value and settles from above with the filter. A full-scale input
 (250 mV peak at 50 kHz, the startup deck with its input changed, outside the
 sign-off, tt, extracted core) rises from below and stays within 5% from
-203.4 us. The worst start-up, 359.4 us at ss, 85 C and 1.98 V, leaves 40.6 us
-before READY, and the output is then 3.40% from its final value.
+203.4 us. The worst start-up, 359.0 us at ss, 85 C and 1.98 V, leaves 41.0 us
+before READY, and the output is then 3.35% from its final value.
 
 4.3 Untrimmed gain
 ------------------
 
 The trim does not act on the transconductance, so the absolute gain keeps its
 spread. For a DC input of 176.8 mV the output is 7.07 uA at tt, 6.69 uA at
-ss_cold and 7.55 uA at ff_hot (rms runs, extracted core), which is 40.0,
-37.8 and 42.7 uA/V against the nominal 40 uA/V. Over the 20 mismatch
-samples at tt (rms_low mismatch run), the gain has a mean of 40.6 uA/V and a
-sigma of 1.07 uA/V (2.6%), from 38.7 to 42.5 uA/V.
+ss_cold and 7.54 uA at ff_hot (model bench runs, extracted core), which is
+40.0, 37.8 and 42.7 uA/V against the nominal 40 uA/V. Over the 19 mismatch
+samples at tt that can be trimmed (rms_low mismatch run), the gain has a mean
+of 40.2 uA/V and a sigma of 0.87 uA/V (2.2%), from 38.8 to 42.5 uA/V.
 
 4.4 Offset
 ----------
@@ -631,8 +651,9 @@ the worst sample. The dominant groups are the gm tail mirror, the rect input
 mirror, the input pair and the class-B mirrors, none of them alone. After the
 null the sigma is 0.005 uA and the worst sample 0.15% (``make offset``,
 schematic). With each sample trimmed and nulled, the RMS error at 35 kHz and
-250 mV peak is at most 0.84% over the 20 samples (rms_low mismatch run,
-extracted core).
+250 mV peak is at most 1.13% over the 19 samples that can be trimmed (rms_low
+mismatch run, extracted core); sample 1 lies beyond the trim range (section
+4.1).
 
 4.5 Real-number model
 ---------------------
@@ -690,7 +711,7 @@ minutes. ``make model_parameters`` copies the three corners' parameters to
 ``model/issrim_<corner>.svh``, generated files from which ``make model`` and,
 at tt, the logic bench take them. The parameters at each corner are given in
 the table below (model bench runs of ``signoff sim signoff/issrim.toml model``
-of 2026-12-25).
+of 2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -747,11 +768,11 @@ of 2026-12-25).
    * - Return ratio K
      - 0.985
      - 0.988
-     - 0.985
+     - 0.984
    * - Iw mirror gate charge Q_IW (pC)
-     - 3.77
-     - 4.22
-     - 1.10
+     - 3.87
+     - 3.81
+     - 1.13
    * - Start delay (us)
      - 0
      - 0
@@ -774,33 +795,33 @@ within 0.2%.
      - ss_cold
      - ff_hot
    * - IOUT, transistors, 500 kHz sine (uA)
-     - 7.045
-     - 6.648
-     - 7.505
+     - 7.066
+     - 6.661
+     - 7.519
    * - IOUT, model, same sine (uA)
      - 7.125
      - 6.721
-     - 7.593
+     - 7.590
    * - Model against transistors (% of reading), limit 1.5
-     - 1.14
-     - 1.10
-     - 1.16
+     - 0.84
+     - 0.91
+     - 0.95
    * - DC reading at 176.8 mV, transistors and model (uA)
      - 7.074, 7.075
-     - 6.687, 6.686
-     - 7.550, 7.553
+     - 6.686, 6.686
+     - 7.545, 7.548
    * - RMS error of the bench's transistor sine (%)
-     - 0.43
-     - 0.58
-     - 0.63
+     - 0.13
+     - 0.39
+     - 0.38
    * - RMS error of the rms row (%)
-     - 0.41
-     - 0.58
-     - 0.63
+     - 0.13
+     - 0.40
+     - 0.38
    * - RMS error of the model's sine (%)
      - 0.74
      - 0.53
-     - 0.60
+     - 0.64
 
 The shortened transistor sine repeats the rms row within 0.02% at every
 corner. The model reads the sine above its DC reading, the transistors below,
@@ -824,47 +845,47 @@ and the startup runs of section 4.2.
      - ff_hot, transistors
      - ff_hot, model
    * - 25 mV peak, 500 kHz, error (%)
-     - -12.2
-     - +18.8
-     - -17.9
-     - +37.4
-     - -7.3
-     - +16.0
+     - -12.8
+     - +19.1
+     - -18.8
+     - +37.5
+     - -7.8
+     - +16.5
    * - Twelve in-phase tones, 40 to 480 kHz, 250 mV peak, error (%)
-     - +12.5
-     - +21.3
+     - +12.7
+     - +21.4
      - +14.9
-     - +23.5
-     - +7.4
-     - +14.7
+     - +23.4
+     - +7.6
+     - +15.0
    * - Start-up from EN, 25 mV 50 kHz (us)
-     - 268.3
-     - 267.2
-     - 328.6
-     - 328.6
-     - 187.9
-     - 186.6
+     - 279.2
+     - 277.2
+     - 309.0
+     - 308.9
+     - 189.4
+     - 192.1
    * - Start-up from EN, 250 mV 50 kHz (us)
      - 203.4, outside the sign-off
-     - 168.0
+     - 159.1
      - not run
-     - 198.8
+     - 207.6
      - not run
      - 158.6
 
 The model differs from the transistors by more than 1.5% of reading in two
-of these rows, at every corner. At 25 mV it reads 16 to 37% high where the
-transistors read 7 to 18% low, because its TEST-mode core table rises to
+of these rows, at every corner. At 25 mV it reads 17 to 38% high where the
+transistors read 8 to 19% low, because its TEST-mode core table rises to
 several times the square law below Iw = 1 uA from Ix/Iw = 1.5 up (design
 notes 8.3), which the closed loop on transistors does not reach. With twelve
 tones it reads 7 to 9% higher than the transistors for the same reason at
 Iw near 2 uA. The model therefore shows the sign of the crest-factor error
 but overstates it, and it does not show the small-signal loss; its
-start-up agrees within 1.3 us, because its Iw mirror charge is fitted there,
-while its full-scale start of 168 us at tt is 35 us shorter than the
+start-up agrees within 2.7 us, because its Iw mirror charge is fitted there,
+while its full-scale start of 159 us at tt is 44 us shorter than the
 transistors' 203.4 us. The model's 2.5 mV points at ss_cold and ff_hot sit in the
 core's high state at DC and with the signal alike, so their small errors mean
-nothing. Of the sweeps' 114 points (51 crest-factor, 63 dynamic-range), 63
+nothing. Of the sweeps' 114 points (51 crest-factor, 63 dynamic-range), 68
 lie beyond 3% at tt or 5% at a corner (``make model``, model); the Issrim
 model sweeps list every one.
 
@@ -882,18 +903,18 @@ model sweeps list every one.
 4.6 Limits of use
 -----------------
 
-Two figures of the specification are not met.
-A 25 mV peak sine at 500 kHz reads 12.2% low at tt and 17.9% low at ss_cold,
+Three figures of the specification are not met.
+A 25 mV peak sine at 500 kHz reads 12.8% low at tt and 18.8% low at ss_cold,
 because the signal current charges the rectifier's input node while both
 halves are off, and that charge never reaches the core (rect_small: 11.8% of
 the mean lost at 1 uA peak at tt). Signals whose crest factor is well above
 that of a sine read high: twelve in-phase tones of 250 mV total peak read
-12.5% high at tt. Both stand open in the sign-off's pending list.
+12.7% high at tt. In the mismatch run one sample of the 20 cannot be trimmed
+(section 4.1), so the core error row of that run fails, and with it the
+run's other two rows. All stand open in the sign-off's pending list.
 
 The met figures with the least margin are listed in the table below so that a
-user can judge them. The mismatch run's pass holds for its draw of samples
-only (section 4.1), and its worst sample trims at code 1, at the bottom of
-the range.
+user can judge them.
 
 .. list-table::
    :header-rows: 1
@@ -903,18 +924,14 @@ the range.
      - Worst
      - Limit
      - Run
-   * - Core error after trim, worst of 20 mismatch samples at tt (uA)
-     - 0.580
-     - 0.6
-     - core_error, extracted core
    * - Rectifier amplifier phase margin at ff_hot (deg)
      - 47.2
      - 45
      - rect_loop, schematic
-   * - Supply current at full scale, tt (uA)
-     - 225.5
-     - 270
-     - rms, extracted core
+   * - Start-up, worst of the supply and temperature ends, ss (us)
+     - 359.0
+     - 400
+     - startup, extracted core
 
 5 Control logic implementation
 ==============================
@@ -924,7 +941,7 @@ The control logic runs through the kit's stock OpenROAD flow
 (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, a hold margin of
 0.1 ns and a fixed die of 70 by 70 um. The flow bench times the routed block
 with each corner's library loaded alone and a 5% derate. The table below gives
-its figures (flow bench of ``signoff run signoff/issrim.toml``, 2026-12-25).
+its figures (flow bench of ``signoff run signoff/issrim.toml``, 2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -965,16 +982,17 @@ the model bench).
    The drawn core (Magic, from the kit's device generators), drawn layers only,
    by ``layout/plot.py``.
 
-The core is drawn in five rows: the nfet mirrors, trimmed devices, the copy
-loop's standing-current sinks and the amplifier input pair at the bottom, then
+The core is drawn in five rows: the nfet mirrors, trimmed devices, the
+follower's bias sink, the amplifier input pair and three of the copy loop's six
+compensation capacitors at the bottom, then
 the translinear loop in common centroid with dummies over deep n-well (its
 upper devices in their own p-wells, with source-body ties), the Iout/2 copies
 and half of the Iw pfet mirror units, the other half, and at the top the
-output copies, cascodes, the amplifier's and the copy loop's compensation
-capacitors, the copy loop's zero resistor and the resistor array in which RL
-and the copies' source resistors are interdigitated units. Every port is
-labelled on metal. The drawn core measures 335 by 162 um, and the sign-off
-reports an area of 54,406 um² (``signoff run signoff/core.toml``). It passes
+output copies, cascodes, the amplifier's compensation capacitor, the other
+three of the copy loop's and the resistor array in which RL and the copies'
+source resistors are interdigitated units. Every port is
+labelled on metal. The drawn core measures 335 by 185 um, and the sign-off
+reports an area of 62,032 um² (``signoff run signoff/core.toml``). It passes
 the kit's DRC, netgen's LVS and the capacitance extraction.
 
 The rest of the macro stays schematic. The 40 pF filter capacitor (32 MIM units

@@ -286,8 +286,8 @@ come from the schematic and from the block bench named in the note.
     (0.065 uA) (tcl/mismatch.tcl, code 20, tt). Copies of 160/2 read a 500 kHz
     sine 2.87% off with the 10 uA follower and 2.03% with 30 uA, and 6.2% with
     loop units of 12/6 added (rms, tt, schematic). The copies are now
-    113.1/1.41 with a 20 uA follower, which reads 0.06%, and the Iw pfet
-    mirrors, which carry only the filtered Iw, went to 320/4.
+    113.1/1.41 (0.06% with the 20 uA follower of that revision), and the Iw
+    pfet mirrors, which carry only the filtered Iw, went to 320/4.
 
 4.21 A large Iw mirror slowed the start from the bleed
     At enable Iw starts from the 32 nA bleed, which alone charges the gates of
@@ -298,7 +298,7 @@ come from the schematic and from the block bench named in the note.
     share of the spread at the trim point doubles from the 0.13 uA measured
     at 20/16; the mismatch run of the final core is in the datasheet.
 
-4.22 One mismatch sample stays just over the core error limit
+4.22 Five attempts on the mismatch run's core error
     Not mended. The mismatch row was attempted five times, each judged on the
     whole sweep of 20 fixed-seed samples at tt (core_error):
 
@@ -315,27 +315,37 @@ come from the schematic and from the block bench named in the note.
        centre the codes: every sample trims (codes 1 to 28), worst 0.607 uA in
        sample 15 against 0.6 uA (extracted).
 
-    Sample 15 is 1.07 uA high before trim, and its error after trim peaks at
-    10 to 11 uA, where a loop threshold offset, which moves Iout about as Ix,
-    and the trimmed drop, which grows about as Ix cubed, part most. The loop
+    In attempt 5, sample 15 was 1.07 uA high before trim, and its error after
+    trim peaked at 10 to 11 uA, where a loop threshold offset, which moves
+    Iout about as Ix, and the trimmed drop, which grows about as Ix cubed,
+    part most. The loop
     units and the Iout/2 copies set most of the spread, and neither can grow
     without slowing the 500 kHz response (4.14, 4.20); the Iw nfet mirror
     cannot grow without slowing the start (4.21).
 
-4.23 The Iout/2 copy loop rang
+4.23 The Iout/2 copy loop rang, and its first network kept 16 degrees
     The replica cascode's drain pr, the follower xfol, the copy gates at pg
-    and xpra with its cascode back to pr form a loop whose one
+    and xpra with its cascode xprc back to pr form a loop whose one
     high-impedance node, pr, had no compensation. Its crossing rose with the
-    copy current, to 21 to 105 MHz from 125 mV DC up, above the follower's
-    pole at pg (about 330 um² of copy gate on 20 uA), so its margin fell to
-    -22 to -40 degrees and the core rang without end at every corner
-    (copy_loop and copy_ring, extracted core). The DC benches found the
-    unstable equilibrium, and transient steps of 40 ns stepped over the ring.
-    A 1.3 pF MIM capacitor in series with 6 kOhm of res_high_po from pr to
-    pg now takes pr's signal past the follower above the network's zero
-    (4.24): the least margin is 52.5 degrees, at ss_cold with 50 mV DC
-    (copy_loop, extracted core), and a kick at the trim point leaves no ring
-    after 1 us (copy_ring).
+    copy current, so its margin fell to -22 to -40 degrees and the core rang
+    without end at every corner (copy_loop and copy_ring, extracted core).
+    The DC benches found the unstable equilibrium, and transient steps of 40
+    ns stepped over the ring. A first network, 1.3 pF in series with 6 kOhm
+    from pr to pg, read 52.5 degrees with the loop opened at the follower's
+    gate alone, which left the network's own path closed (5.7). Opened at pr
+    it kept 25.6 / 16.8 / 35.2 degrees at tt / ss_cold / ff_hot from 50 mV DC
+    up (copy_loop, extracted core). The cause is the cascode's source mr: it
+    sits on about as much capacitance as pr, and both the crossing and mr's
+    pole follow the copy's gm, so that pole stays near the crossing at every
+    copy current. Above the network's zero the resistor hid the capacitor,
+    and the loop crossed there. A capacitor from pr to a supply rail fixes the ratio
+    but slows the copy (4.24). Six 30 by 30 um MIM units (10.9 pF) now join
+    pr to pg directly, and the follower runs on 5 uA (xfos 2/2). Below the
+    follower's corner, about 2 MHz, the capacitor moves with pr and carries
+    no signal charge; above it pr sees the capacitor in series with the copy
+    gates, which brings the crossing well below mr's pole. The least margin
+    is 73.9 / 69.2 / 82.5 degrees at tt / ss_cold / ff_hot and 63.5 degrees
+    over the supply and temperature ends (copy_loop, extracted core).
 
 4.24 A capacitor from pr to VDD slowed the copy
     The first network, 1 pF in series with 4 kOhm from pr to VDD, held the
@@ -351,23 +361,23 @@ come from the schematic and from the block bench named in the note.
     trimmed (core_error, mismatch run, extracted core). Between pr and pg the network carries no signal charge, because
     the two nodes move together, so it needs no standing current.
 
-4.25 One mismatch sample lies beyond the trim range
-    Not mended. The copy loop's compensation adds two devices to the drawn
-    core and reorders its extracted netlist, and ngspice draws the
-    fixed-seed mismatch in netlist order, so the 20 samples of the mismatch
-    runs are new parts. Sample 8 is 0.161 uA short of 22.5 uA at code 31,
-    the top of the range, so it cannot be trimmed, and the three mismatch
-    rows have no figure for it. The other 19 trim at codes 3 to 26, keep at
-    most 0.521 uA of core error and read within 0.76% at 35 kHz (core_error
-    and rms_low, mismatch runs, extracted core). The degeneration can only
+4.25 The mismatch run's core error row fails
+    Not mended, after the five attempts of 4.22. The fixed-seed mismatch
+    samples are drawn over the whole netlist in its order, so any device
+    added anywhere draws 20 new parts. On the present draw, after the copy
+    loop's compensation (4.23), sample 1 is 0.131 uA short of 22.5 uA at code
+    31, the top of the range, so it cannot be trimmed and the three mismatch
+    rows have no figure for it. The other 19 trim at codes 13 to 28 and keep
+    at most 0.374 uA (sample 16), with no tie (core_error, mismatch run,
+    extracted core). On the draw before, sample 10 trimmed at code 1 with
+    -52 nA and code 2 lay within 1 nA of the same distance: no tester
+    resolves such a tie, and at code 2 the sample kept 0.613 uA, so the bench
+    now judges both codes of a tie. The spread comes from the loop units and
+    the Iout/2 copies against a one-sided trim: the degeneration can only
     lower Iout, and code 31 sits 3 mV below the top of the string, which the
     trim DAC's follower pins to vs. Raising it needs a wider follower, whose
     temperature slope then moves the held code's output at the corners, so
-    the range belongs to a revision of the trim DAC. The start kick (8.4)
-    added devices to the bias cell and so drew the samples anew. In that
-    draw every sample trims, at codes 1 to 25, with at most 0.580 uA in
-    sample 10 at code 1, so the rows pass on that draw while the range is
-    unchanged.
+    the range belongs to a revision of the trim DAC.
 
 5 Benches
 =========
@@ -414,6 +424,17 @@ come from the schematic and from the block bench named in the note.
     gear integration, or with the Iw diode and its copies as the load, the
     residue is about 0.01 nA. The kick bench therefore loads the return with
     the Iw diode and its copies, as the core does.
+
+5.7 The copy loop bench broke one of its two paths
+    copy_loop gave the follower xfol a gate node of its own and injected
+    there. That point carried the whole loop until a network from pr to the
+    copy gates became a second path past the follower; the network then
+    stayed closed, and the bench read the follower's return ratio with that
+    path wrapped round it (52.5 degrees against 16.8 opened at pr, ss_cold).
+    The bench now opens the loop at pr: everything on pr except the channels
+    of xqr and xprc (the follower's gate, compensation, wire and coupling
+    capacitance) moves to the load side of the probe, so any path from pr
+    passes it.
 
 6 Layout
 ========
@@ -516,8 +537,8 @@ core simulated from its extracted layout.
     bias cell now adds about 1.6 uA to the Iw return for 3.9 to 5.7 us
     after EN. It charges the Iw mirror and holds the core off its clip while
     the amplifier wakes, so the return follows vf at once when the clip
-    comes. The peak falls to 1.90 times the final value at 1.98 V, and the
-    start-up is at most 359.4 us at every supply and temperature end
+    comes. The peak falls to at most 1.86 times the final value, and the
+    start-up is at most 359.0 us at every supply and temperature end
     (datasheet section 4.2).
 
 8.5 The model read the DC input 3% low

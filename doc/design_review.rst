@@ -170,10 +170,10 @@ the others from the schematic.
        500 kHz response allowed, a fixed ratio in the Iout/2 copy that centres
        the range, a tapered string, and a trimmed device further above
        threshold (design notes 2.3, 4.13, 4.18, 4.20).
-     - core_error_mismatch, extracted: the nominal part takes code 20; every
-       sample of the present draw trims, codes 1 to 25, and keeps at most
-       0.580 uA. Met on this draw; on the draw before, one sample lay beyond
-       code 31 (design notes 4.22, 4.25).
+     - core_error_mismatch, extracted: the nominal part takes code 20; on
+       the present draw sample 1 lies beyond code 31, and the other 19 trim
+       at codes 13 to 28 within 0.374 uA. Missed, in signoff/pending (design
+       notes 4.22, 4.25).
    * - F2
      - The ix offset of gm and rect reached 4.3% against the worse polarity,
        with 6 of 20 samples over 3%.
@@ -181,8 +181,9 @@ the others from the schematic.
      - Signed 6-bit offset DAC at the rect input, nulled at production test
        with DC inputs of both polarities (design notes 3.12).
      - make offset: sigma 0.183 uA before and 0.005 uA after the null
-       (schematic); rms_low_error_mismatch, extracted: at most 0.84% over
-       the 20 samples, each nulled, against 3%. Met.
+       (schematic); rms_low_error_mismatch, extracted: at most 1.13% over
+       the 19 samples that trim, each nulled, against 3%; sample 1 cannot be
+       trimmed, so the row is missed (signoff/pending).
    * - F3
      - A 25 mV peak sine at 500 kHz read 11.6% low at tt and 17.2% at
        ss_cold.
@@ -190,14 +191,14 @@ the others from the schematic.
      - Measured on the rect alone (rect_small); three changes tried and none
        kept (design notes 3.13).
      - rect_small at tt: 11.8% of the mean lost at 500 kHz, 7.7% at 35 kHz;
-       rms_small, extracted: 12.2% at tt, 17.8% at ss_cold, 7.2% at ff_hot. Open (signoff/pending).
+       rms_small, extracted: 12.8% at tt, 18.8% at ss_cold, 7.8% at ff_hot. Open (signoff/pending).
    * - F4
      - Twelve in-phase tones of 250 mV peak read 10% high at 4 to 48 kHz and
        16% high at 40 to 480 kHz.
      - serious
      - Not part of this revision; the diagnosis is repeated on the present
        design (design notes 4.19).
-     - crest at tt, extracted: 12.5% high at 40 to 480 kHz, 7.7% high at 4 to
+     - crest at tt, extracted: 12.7% high at 40 to 480 kHz, 7.7% high at 4 to
        48 kHz. Open (signoff/pending).
    * - F5
      - The datasheet described 1:4 input dividers where gm divides 1:3.
@@ -235,21 +236,23 @@ below were each run on the design as it now stands.
        loop units could not grow, design notes 4.14 and 4.20), which brought
        the sigma at the trim point to 0.88 uA, and the range was centred on
        the spread.
-     - core_error_mismatch over the whole sweep, extracted: 20 samples within
-       0.580 uA on the present draw. Met on this draw (design notes 4.25).
+     - core_error_mismatch over the whole sweep, extracted: 19 of the 20
+       samples trim, within 0.374 uA; sample 1 lies beyond the range. Missed
+       (design notes 4.25).
    * - V2
      - Equal string units give steps that grow along the code.
      - serious
      - Tapered string units.
      - step_max_ua of core_error at every corner, extracted: 0.112 uA at tt,
-       0.122 uA at ss_cold, 0.096 uA at ff_hot; 0.098 to 0.162 uA over the
-       20 mismatch samples.
+       0.122 uA at ss_cold, 0.096 uA at ff_hot; 0.097 to 0.133 uA over the
+       19 mismatch samples that trim.
    * - V3
      - An offset sigma of 0.057 uA leaves too little of the 3% for the rest.
      - serious
      - Offset DAC and null, residual sigma 0.005 uA.
-     - rms_low_error_mismatch, extracted: at most 0.84% over the 20 samples,
-       each nulled, against 3%. Met.
+     - rms_low_error_mismatch, extracted: at most 1.13% over the 19 samples
+       that trim, each nulled, against 3%; missed for sample 1, which cannot
+       be trimmed (signoff/pending).
    * - V4
      - The small-signal loss is charge lost in the rectifier's dead zone, not
        a late start.
@@ -262,7 +265,7 @@ below were each run on the design as it now stands.
      - The crest-factor error follows Ix/Iw and Iout peaks near 49 uA.
      - serious
      - Not part of this revision.
-     - crest, extracted: 12.5% at tt, 14.9% at ss_cold. Open.
+     - crest, extracted: 12.7% at tt, 14.9% at ss_cold. Open.
    * - V6
      - The output amplifier's offset enters IOUT in TEST mode as Vos/Rs, and
        it is the largest noise term.
@@ -298,8 +301,8 @@ below were each run on the design as it now stands.
        the READY count stays 6,400 cycles, the most allowed, and the model
        carries the start-up through the Iw mirror's fitted gate charge.
      - startup, startup_final_drift and startup_ready_error at every corner
-       (extracted core): 328.6 us at ss_cold, drift at most 0.0035%, error at
-       READY 2.27% at ss_cold. Met, and at both supply and temperature ends
+       (extracted core): 309.0 us at ss_cold, drift at most 0.0026%, error at
+       READY 1.96% at ss_cold. Met, and at both supply and temperature ends
        (design notes 8.4).
        logic_bench with the model: no failure in 91,065 checks, full scale within 0.27% and 25 mV within 2.21% of the final value wherever READY is high. Met.
    * - W2
@@ -383,9 +386,10 @@ below were each answered as follows.
      - Thin margins: rect_stability, start-up, supply current.
      - minor
      - Recorded as limits of use.
-     - Datasheet section 4.6: 0.580 against 0.6 uA in the mismatch run,
-       47.2 against 45 degrees and 225.5 against 270 uA. The start-up now
-       leaves 40.6 us (section 7, H2).
+     - Datasheet section 4.6: 47.2 against 45 degrees, and 359.0 against
+       400 us at ss, 85 C, 1.98 V (section 7, H2). The supply current is now
+       207.7 against 270 uA, and the mismatch run's core error row fails
+       (section 7, H3).
    * - G6
      - The README called every figure schematic, as signoff labels them.
      - minor
@@ -406,8 +410,8 @@ below were each answered as follows.
 7 Findings on the signed-off circuit
 ====================================
 
-Two findings were made on the signed-off circuit after the review above, and
-are given in the table below.
+Three findings were made on the signed-off circuit after the review above,
+and are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -419,14 +423,21 @@ are given in the table below.
      - Fix taken
      - Covered by
    * - H1
-     - The uncompensated Iout/2 copy loop rang from mid scale up.
+     - The Iout/2 copy loop rang; its first RC network kept 16.8 degrees,
+       opened at pr.
      - serious
-     - 1.3 pF in series with 6 kOhm from pr to the copy gates, past the
-       follower.
-     - copy_stability and copy_settling at every corner.
+     - 10.9 pF from pr to the copy gates, no resistor; 5 uA follower.
+     - copy_loop_stability, opened at pr, at every corner and end;
+       copy_settling.
    * - H2
      - Start-up ran at the locked corners only; at ss, -20 C, 1.98 V it took
        439.5 us.
      - medium
      - A 1.6 uA kick on the Iw return for 4 to 6 us after EN.
-     - startup_supply_temp: at most 359.4 us.
+     - startup_supply_temp: at most 359.0 us.
+   * - H3
+     - Sample 10 of the mismatch run tied between trim codes 1 and 2 within
+       1 nA and kept 0.613 uA at code 2; the bench judged code 1 only.
+     - medium
+     - core_error judges both codes of a tie. No circuit change.
+     - core_error_mismatch, in signoff/pending.

@@ -45,7 +45,7 @@ corners of the locked limits (tt 27 C 1.8 V, ss_cold -20 C 1.62 V with
 resistors and capacitors high, ff_hot 85 C 1.98 V with them low), and of the
 mismatch rows over 20 fixed-seed samples at tt. They come from the benches
 named in the Run column, in `signoff run signoff/issrim.toml` and `signoff run
-signoff/core.toml` of 2026-12-25 on the present circuit. Each figure is
+signoff/core.toml` of 2026-12-26 on the present circuit. Each figure is
 marked by what it was simulated on: the extracted core (every bench of the
 whole macro simulates the core from its extracted layout, capacitance only,
 and the other cells from their schematics), a schematic, the real-number
@@ -54,53 +54,56 @@ configuration of kind models "schematic" in its report and table, although
 the core in those runs is the extracted netlist; the View column below gives
 what was simulated. The sign-off of the macro ends SIGNOFF OPEN while a row of
 `signoff/pending` is open; that list gives each open row's figure and reason.
-The drawn core's own sign-off ends SIGNOFF PASS, with an area of 54,406 um².
-The three mismatch rows pass on the present draw of samples, with 0.580 uA
-against 0.6 uA in the worst. The fixed-seed draw changes whenever a device is
-added to the netlist, and on the draw before the start kick one sample lay
-beyond the trim range (datasheet, section 4.1).
+The drawn core's own sign-off ends SIGNOFF PASS, with an area of 62,032 um².
+The three mismatch rows fail and stand in `signoff/pending`. On the present
+fixed-seed draw of 20 samples, one sample lies beyond the top of the trim range
+and cannot be trimmed; on the draw before, another sat at a tie between two
+codes and kept 0.613 uA against 0.6 uA at one of them. The core error bench
+judges both codes of such a tie. The draw changes whenever a device is added
+to the netlist (datasheet, section 4.1).
 
 | Row | Limit | Worst | Where | View | Run | Status |
 |---|---|---|---|---|---|---|
-| Core error after trim, Iw 10 uA, Ix 1-15 uA DC | at most 0.3 uA | 0.148 uA | ss_cold | extracted core | core_error | met |
-| Core error after trim, mismatch run | at most 0.6 uA | 0.580 uA | tt sample 10 | extracted core | core_error | met |
-| RMS error, 500 kHz, 250 mV peak, typical | at most 3 % | 0.411 % | tt | extracted core | rms | met |
-| RMS error, 500 kHz, 250 mV peak | at most 5 % | 0.626 % | ff_hot | extracted core | rms | met |
-| RMS error at every corner (stretch) | at most 3 % | 0.626 % | ff_hot | extracted core | rms | met (stretch) |
-| Start-up from the EN pin to within 5% of final, 25 mV 50 kHz input, logic in the loop | at most 400 us | 328.6 us | ss_cold | extracted core, RTL in d_cosim | startup | met |
-| Start-up final value, drift between the last two 200 us windows | at most 0.25 % | 0.0035 % | tt | extracted core, RTL in d_cosim | startup | met |
-| Output error from its final value when READY rises | at most 5 % | 2.27 % | ss_cold | extracted core, RTL in d_cosim | startup | met |
-| Start-up as above, each corner at 1.62 and 1.98 V and at -20 and 85 C | at most 400 us | 359.4 us | ss_cold at 85 C, 1.98 V | extracted core, RTL in d_cosim | startup | met |
-| Output error when READY rises, the same supply and temperature ends | at most 5 % | 3.40 % | ss_cold at 85 C, 1.98 V | extracted core, RTL in d_cosim | startup | met |
-| Start-up final value drift, the same supply and temperature ends | at most 0.25 % | 0.0066 % | ff_hot at 85 C, 1.62 V | extracted core, RTL in d_cosim | startup | met |
+| Core error after trim, Iw 10 uA, Ix 1-15 uA DC | at most 0.3 uA | 0.152 uA | ss_cold | extracted core | core_error | met |
+| Core error after trim, mismatch run | at most 0.6 uA | no figure: sample 1 cannot be trimmed; 0.374 uA over the other 19 | tt sample 1; sample 16 | extracted core | core_error | missed |
+| RMS error, 500 kHz, 250 mV peak, typical | at most 3 % | 0.130 % | tt | extracted core | rms | met |
+| RMS error, 500 kHz, 250 mV peak | at most 5 % | 0.396 % | ss_cold | extracted core | rms | met |
+| RMS error at every corner (stretch) | at most 3 % | 0.396 % | ss_cold | extracted core | rms | met (stretch) |
+| Start-up from the EN pin to within 5% of final, 25 mV 50 kHz input, logic in the loop | at most 400 us | 309.0 us | ss_cold | extracted core, RTL in d_cosim | startup | met |
+| Start-up final value, drift between the last two 200 us windows | at most 0.25 % | 0.0026 % | ff_hot | extracted core, RTL in d_cosim | startup | met |
+| Output error from its final value when READY rises | at most 5 % | 1.96 % | ss_cold | extracted core, RTL in d_cosim | startup | met |
+| Start-up as above, each corner at 1.62 and 1.98 V and at -20 and 85 C | at most 400 us | 359.0 us | ss_cold at 85 C, 1.98 V | extracted core, RTL in d_cosim | startup | met |
+| Output error when READY rises, the same supply and temperature ends | at most 5 % | 3.35 % | ss_cold at 85 C, 1.98 V | extracted core, RTL in d_cosim | startup | met |
+| Start-up final value drift, the same supply and temperature ends | at most 0.25 % | 0.0050 % | ff_hot at -20 C, 1.62 V | extracted core, RTL in d_cosim | startup | met |
 | Start kick on the Iw return, EN to its end, the same ends | 3 to 10 us | 3.93 to 5.70 us | ff_hot at 85 C, 1.98 V; ss_cold at 85 C, 1.62 V | schematic (bias cell) | kick | met |
 | Iw return 40 us after EN less the bleed, the same ends | at most 1 nA | 0.0105 nA | ss_cold at 85 C, 1.98 V | schematic (bias cell) | kick | met |
 | Averaging-loop phase margin, 125 mV DC input | at least 55 deg | 154.3 deg | ss_cold | extracted core | loop | met |
 | Rectifier amplifier phase margin, least over signal current | at least 45 deg | 47.21 deg | ff_hot | schematic (rect alone) | rect_loop | met |
 | Output amplifier phase margin, least over copy current | at least 45 deg | 71.07 deg | ss_cold | schematic (core amplifier and copies) | out_loop | met |
-| Iout/2 copy loop phase margin, least over 12.5 to 250 mV DC and TEST | at least 45 deg | 52.46 deg | ss_cold | extracted core | copy_loop | met |
+| Iout/2 copy loop phase margin, opened at pr, least over 12.5 to 250 mV DC and TEST | at least 45 deg | 69.16 deg | ss_cold | extracted core | copy_loop | met |
+| Iout/2 copy loop phase margin as above, each corner at 1.62 and 1.98 V and at -20 and 85 C | at least 45 deg | 63.48 deg | ff_hot at -20 C, 1.98 V | extracted core | copy_loop | met |
 | Ring at pr 1 to 1.2 us after a 1 uA, 2 ns IXT kick at the trim point | at most 1 % of the kick's swing | 0 % | every corner | extracted core | copy_ring | met |
 | Output noise, 125 mV DC input, 10 Hz to 100 kHz | at most 20 nA | 1.876 nA | ff_hot | extracted core | noise | met |
 | Output noise (stretch) | at most 10 nA | 1.876 nA | ff_hot | extracted core | noise | met (stretch) |
-| Supply current, full-scale input, typical | at most 270 uA | 225.5 uA | tt | extracted core | rms | met |
-| Model against transistors, 500 kHz, % of reading | at most 1.5 % | 1.160 % | ff_hot | model against extracted core | model | met |
+| Supply current, full-scale input, typical | at most 270 uA | 207.7 uA | tt | extracted core | rms | met |
+| Model against transistors, 500 kHz, % of reading | at most 1.5 % | 0.946 % | ff_hot | model against extracted core | model | met |
 | Logic bench failures | at most 0 count | 0 | tt | RTL and model | logic | met |
 | Outputs unknown after reset | at most 0 count | 0 | tt | RTL | logic | met |
 | Routed logic: violations | at most 0 count | 0 | tt | routed netlist | flow | met |
 | Routed logic: worst slack, slow corner | at least 0 ns | 0.600 ns | tt | routed netlist, ss -40 C 1.60 V | flow | met |
 | Routed logic: worst slack, fast corner | at least 0 ns | 0.1095 ns | tt | routed netlist, ff -40 C 1.95 V | flow | met |
 | Trim point repeat between search and sweep | at most 1 nA | 0 nA | tt | extracted core | core_error | met |
-| Trim point repeat, mismatch run | at most 1 nA | 0 nA | tt, every sample | extracted core | core_error | met |
-| RMS error, 35 kHz, 250 mV peak, typical | at most 3 % | 0.407 % | tt | extracted core | rms_low | met |
-| RMS error, 35 kHz, 250 mV peak | at most 5 % | 0.407 % | tt | extracted core | rms_low | met |
-| RMS error, 35 kHz, 250 mV peak, mismatch run | at most 3 % | 0.844 % | tt sample 12 | extracted core | rms_low | met |
-| Supply current with EN low, full-scale input | at most 1 uA | 0.00487 uA | ff_hot | extracted core | pd | met |
+| Trim point repeat, mismatch run | at most 1 nA | no figure for sample 1; 0 nA over the other 19 | tt | extracted core | core_error | missed |
+| RMS error, 35 kHz, 250 mV peak, typical | at most 3 % | 0.420 % | tt | extracted core | rms_low | met |
+| RMS error, 35 kHz, 250 mV peak | at most 5 % | 0.420 % | tt | extracted core | rms_low | met |
+| RMS error, 35 kHz, 250 mV peak, mismatch run | at most 3 % | no figure for sample 1; 1.13 % over the other 19 | tt sample 1; sample 16 | extracted core | rms_low | missed |
+| Supply current with EN low, full-scale input | at most 1 uA | 0.00471 uA | ff_hot | extracted core | pd | met |
 | Filter pole, typical | 800 to 970 Hz | 887.3 Hz | tt | schematic (filter) | lpf | met |
 | Filter pole | 650 to 1250 Hz | 724.7 to 1114.7 Hz | ss_cold, ff_hot | schematic (filter) | lpf | met |
-| RMS error, 500 kHz, 25 mV peak, typical | at most 3 % | 12.25 % | tt | extracted core | rms_small | missed |
-| RMS error, 500 kHz, 25 mV peak | at most 5 % | 17.86 % | ss_cold | extracted core | rms_small | missed |
-| RMS error, twelve in-phase tones 40 to 480 kHz, 250 mV peak | at most 5 % | 14.89 % | ss_cold | extracted core | crest | missed |
-| Core error after a null at the corner, drawn core alone, Iw 10 uA, Ix 1-15 uA DC | at most 0.3 uA | 0.181 uA | ff_hot | extracted core alone | core (signoff/core.toml) | met |
+| RMS error, 500 kHz, 25 mV peak, typical | at most 3 % | 12.85 % | tt | extracted core | rms_small | missed |
+| RMS error, 500 kHz, 25 mV peak | at most 5 % | 18.83 % | ss_cold | extracted core | rms_small | missed |
+| RMS error, twelve in-phase tones 40 to 480 kHz, 250 mV peak | at most 5 % | 14.92 % | ss_cold | extracted core | crest | missed |
+| Core error after a null at the corner, drawn core alone, Iw 10 uA, Ix 1-15 uA DC | at most 0.3 uA | 0.179 uA | ff_hot | extracted core alone | core (signoff/core.toml) | met |
 
 The model's own crest-factor and dynamic-range figures are in
 `doc/model_sweeps.rst` (`make model`, model), and the datasheet sets them
